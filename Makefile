@@ -1,0 +1,52 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CORNER ?= tt
+LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
+COSIM := build/logic/kawfold_cosim.vvp
+
+.PHONY: all converter static folder_ac refgen_loop logic logic-test logic-lint pytest signoff test clean
+
+all: converter
+
+logic: $(COSIM)
+
+$(COSIM): rtl/kawfold_cosim.sv $(LOGIC_RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/logic/logic_tb.vvp: tb/logic_tb.sv $(LOGIC_RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+logic-test: build/logic/logic_tb.vvp
+	vvp -n $< | tee build/logic/logic_tb.log
+	grep -q "logic_tb PASS" build/logic/logic_tb.log
+
+logic-lint:
+	verilator --lint-only -Wall --top-module kawfold_logic $(LOGIC_RTL)
+	verilator --lint-only -Wall --top-module kawfold_cosim rtl/kawfold_cosim.sv $(LOGIC_RTL)
+	yosys -q -p "read_verilog -sv $(LOGIC_RTL); synth -top kawfold_logic; stat" > build/logic/yosys.log
+
+converter: $(COSIM)
+	$(SIGNOFF) sim signoff/kawfold.toml converter --corner $(CORNER)
+	cat build/signoff/kawfold.sim.converter/spec/converter/$(CORNER)/post.log
+
+static: $(COSIM)
+	$(SIGNOFF) sim signoff/kawfold.toml static --corner $(CORNER)
+
+folder_ac refgen_loop:
+	$(SIGNOFF) sim signoff/kawfold.toml $@ --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(COSIM)
+	set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

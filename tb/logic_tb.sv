@@ -1,0 +1,267 @@
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic [15:0] fine = '0;
+    logic [2:0]  coarse = '0;
+    logic [5:0]  code;
+    logic        valid;
+    logic        cal;
+    logic [63:0] trim;
+    logic        cal_done;
+    logic        cal_fault;
+
+    kawfold_logic dut (.*);
+
+    always #5 clk = ~clk;
+
+    int errors = 0;
+
+    task automatic fail(input string message);
+        errors++;
+        if (errors <= 20)
+            $display("FAIL at %0t: %s", $time, message);
+    endtask
+
+    // detector model
+    // Offsets are in tenths of a trim step. With the inputs shorted and the half-unit
+    // capacitor on, a detector reads 1 when trim - 7.5 exceeds its offset.
+    // The first decision after a trim change is inverted to stand for kickback.
+    int          tenths [0:15];
+    real         offset [0:15];
+    int          level = 0;
+    int          bubble = -1;
+    logic [63:0] trim_seen = {16{4'd8}};
+
+    function automatic logic [18:0] pattern(input int n);
+        int          johnson;
+        logic [15:0] bits;
+        logic [2:0]  segments;
+
+        johnson = ((n - 1) % 32 + 32) % 32;
+        for (int i = 0; i < 16; i++)
+            bits[i] = (johnson <= 16) ? (i < johnson) : (i >= johnson - 16);
+        for (int k = 0; k < 3; k++)
+            segments[k] = n >= 16 * (k + 1);
+        return {segments, bits};
+    endfunction
+
+    function automatic int expected_trim(input real value);
+        for (int c = 0; c < 16; c++)
+            if (c - 7.5 > value)
+                return c;
+        return 15;
+    endfunction
+
+    always @(posedge clk) begin
+        logic [15:0] decision;
+        logic [18:0] levels;
+
+        levels = pattern(level);
+        if (bubble >= 0)
+            levels[bubble] = ~levels[bubble];
+        for (int i = 0; i < 16; i++)
+            decision[i] = (trim[4*i +: 4] - 7.5 > offset[i]) ^ (trim[4*i +: 4] != trim_seen[4*i +: 4]);
+        trim_seen = trim;
+
+        #0.3;
+        fine   <= cal ? decision : levels[15:0];
+        coarse <= levels[18:16];
+    end
+
+    // edge counts and history
+    int falls;
+    int rises;
+    int   expect_low = 0;
+    int   expect_high = 0;
+    logic after_cal [0:7];
+    int   low_bound [0:7];
+    int   high_bound [0:7];
+
+    always @(negedge clk) begin
+        if (!rst_n)
+            falls = 0;
+        else
+            falls++;
+    end
+
+    always @(posedge clk) begin
+        if (!rst_n)
+            rises = 0;
+        else
+            rises++;
+        after_cal[rises % 8]  = cal_done;
+        low_bound[rises % 8]  = expect_low;
+        high_bound[rises % 8] = expect_high;
+    end
+
+    // no unknown output
+    always @(clk) begin
+        #1;
+        if (^{code, valid, cal, trim, cal_done, cal_fault} === 1'bx)
+            fail($sformatf("unknown output code=%b valid=%b cal=%b trim=%h done=%b fault=%b", code, valid, cal, trim, cal_done, cal_fault));
+    end
+
+    // reset values
+    task automatic check_reset_state;
+        if (cal !== 1'b0 || trim !== {16{4'd8}} || cal_done !== 1'b0 || cal_fault !== 1'b0 ||
+            valid !== 1'b0 || code !== 6'd0)
+            fail($sformatf("reset state cal=%b trim=%h done=%b fault=%b valid=%b code=%0d",
+                           cal, trim, cal_done, cal_fault, valid, code));
+    endtask
+
+    // one calibration
+    task automatic calibrate;
+        int expected [0:15];
+        int longest;
+        logic fault;
+
+        foreach (tenths[i])
+            offset[i] = tenths[i] / 10.0;
+        longest = 0;
+        fault = 1'b0;
+        for (int i = 0; i < 16; i++) begin
+            expected[i] = expected_trim(offset[i]);
+            if (expected[i] > longest)
+                longest = expected[i];
+            if (offset[i] + 7.5 < 0 || offset[i] + 7.5 >= 15)
+                fault = 1'b1;
+        end
+
+        rst_n = 1'b0;
+        #1 check_reset_state();
+        #22 check_reset_state();
+        @(negedge clk);
+        #2 rst_n = 1'b1;
+        @(posedge clk);
+        #1 check_reset_state();
+
+        // Checked at every falling edge from reset release: cal and trims
+        // change on falling edge 2, and the search ends on edge 10 + 2 x code.
+        while (falls < 10 + 2 * longest + 4) begin
+            @(negedge clk);
+            #1;
+            if (cal !== (falls >= 2 && falls < 10 + 2 * longest))
+                fail($sformatf("cal=%b at falling edge %0d", cal, falls));
+            if (cal_done !== (falls >= 10 + 2 * longest))
+                fail($sformatf("cal_done=%b at falling edge %0d", cal_done, falls));
+            if (falls < 2 && trim !== {16{4'd8}})
+                fail($sformatf("trim %h before cal at falling edge %0d", trim, falls));
+            if (falls >= 2 && falls < 10 && trim !== '0)
+                fail($sformatf("trim %h while settling at falling edge %0d", trim, falls));
+            if (falls >= 10 && falls < 10 + 2 * longest)
+                for (int i = 0; i < 16; i++) begin
+                    int step;
+                    step = (falls - 10) / 2 + 1;
+                    if (trim[4*i +: 4] !== (expected[i] < step ? expected[i] : step))
+                        fail($sformatf("detector %0d trim %0d at falling edge %0d", i, trim[4*i +: 4], falls));
+                end
+        end
+
+        for (int i = 0; i < 16; i++)
+            if (trim[4*i +: 4] !== expected[i])
+                fail($sformatf("detector %0d froze at %0d, expected %0d", i, trim[4*i +: 4], expected[i]));
+        if (cal_fault !== fault)
+            fail($sformatf("cal_fault=%b, expected %b", cal_fault, fault));
+        if (10 + 2 * longest > 44)
+            fail("calibration longer than 44 cycles");
+        $display("calibration: longest code %0d, cal_done on falling edge %0d, fault %b",
+                 longest, 10 + 2 * longest, cal_fault);
+    endtask
+
+    // Code must follow exactly three rising edges after the decision, and
+    // valid only for decisions made after cal_done.
+    always @(posedge clk) begin
+        int decided;
+
+        #1;
+        decided = (rises + 5) % 8;
+        if (rst_n && rises > 3) begin
+            if (valid !== after_cal[decided])
+                fail($sformatf("valid=%b at rising edge %0d", valid, rises));
+            if (after_cal[decided] && (code < low_bound[decided] || code > high_bound[decided]))
+                fail($sformatf("code %0d, expected %0d to %0d", code, low_bound[decided], high_bound[decided]));
+        end
+    end
+
+    // one level per rising edge
+    task automatic convert(input int n, input int bubble_bit, input int low, input int high);
+        @(posedge clk);
+        #2;
+        level       = n;
+        bubble      = bubble_bit;
+        expect_low  = low;
+        expect_high = high;
+    endtask
+
+    function automatic int clamp(input int n);
+        return n < 0 ? 0 : n > 63 ? 63 : n;
+    endfunction
+
+    initial begin
+        int seed;
+        seed = 7;
+        $timeformat(-9, 1, " ns", 0);
+
+        foreach (offset[i])
+            offset[i] = 0.0;
+        #1;
+
+        // both range ends exceeded
+        tenths = '{-90, -74, -62, -45, -33, -17, -6, -2, 2, 7, 19, 34, 51, 63, 72, 81};
+        calibrate();
+
+        // both signs, all inside
+        tenths = '{-72, -55, -44, -31, -26, -14, -9, -3, 4, 8, 16, 22, 39, 47, 58, 66};
+        calibrate();
+
+        // early finish
+        tenths = '{-3, 1, -2, 3, 2, -1, 4, -4, 0, 3, -3, 1, -2, 2, -1, 1};
+        calibrate();
+
+        // low end only
+        tenths = '{-79, -20, -10, 0, 10, 20, -30, 15, -5, 5, -15, 25, -25, 2, -2, 30};
+        calibrate();
+
+        // high end only
+        tenths = '{-20, -10, 0, 10, 76, 20, -30, 15, -5, 5, -15, 25, -25, 2, -2, 30};
+        calibrate();
+
+        // every code plus both ends, up and down
+        for (int n = -4; n <= 68; n++)
+            convert(n, -1, clamp(n), clamp(n));
+        for (int n = 68; n >= -4; n--)
+            convert(n, -1, clamp(n), clamp(n));
+
+        // single bubble where the next detector fires early
+        for (int n = -2; n <= 61; n++)
+            convert(n, ((n % 16) + 16) % 16, clamp(n), clamp(n + 2));
+
+        // random levels with a fixed seed
+        for (int r = 0; r < 400; r++) begin
+            int n;
+            n = $urandom(seed) % 72 - 4;
+            seed++;
+            convert(n, -1, clamp(n), clamp(n));
+        end
+        repeat (4) convert(0, -1, 0, 0);
+
+        // reset in the middle of conversion
+        #3 rst_n = 1'b0;
+        #1 check_reset_state();
+        tenths = '{-72, -55, -44, -31, -26, -14, -9, -3, 4, 8, 16, 22, 39, 47, 58, 66};
+        calibrate();
+        for (int n = 0; n <= 63; n++)
+            convert(n, -1, n, n);
+        repeat (4) convert(0, -1, 0, 0);
+
+        if (errors == 0)
+            $display("logic_tb PASS");
+        else
+            $display("logic_tb FAIL: %0d errors", errors);
+        $finish;
+    end
+
+endmodule

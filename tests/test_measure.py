@@ -1,0 +1,169 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kawfold import converter, static
+from kawfold.measure import LSB, MeasurementError, code_errors, dnl, ideal_codes, missing_codes, read_table, worst
+
+CASES = Path(__file__).parent / "cases"
+IDEAL_LEVELS = (np.arange(1, 64) - 32) * LSB
+
+
+def test_ideal_levels_give_zero_dnl():
+    assert np.allclose(dnl(IDEAL_LEVELS), 0, atol=1e-12)
+
+
+def test_one_level_moved_up():
+    levels = IDEAL_LEVELS.copy()
+    levels[20 - 1] += 0.3 * LSB
+    result = dnl(levels)
+    assert result[18] == pytest.approx(0.3)
+    assert result[19] == pytest.approx(-0.3)
+    assert np.allclose(np.delete(result, [18, 19]), 0, atol=1e-12)
+
+
+def test_doubled_spacing_is_caught():
+    assert np.allclose(dnl(IDEAL_LEVELS * 2), 1)
+
+
+def test_level_count_is_checked():
+    with pytest.raises(MeasurementError):
+        dnl(IDEAL_LEVELS[:-1])
+    with pytest.raises(MeasurementError):
+        dnl(np.where(np.arange(63) == 5, np.nan, IDEAL_LEVELS))
+
+
+def test_skipped_code_is_missing():
+    codes = [code for code in range(64) for _ in range(2) if code != 41]
+    assert missing_codes(codes) == [41]
+    assert missing_codes(range(64)) == []
+
+
+def test_ideal_codes_at_the_edges():
+    assert list(ideal_codes([-0.41, -31.5 * LSB, -31 * LSB, 0, 30.99 * LSB, 31 * LSB, 0.41])) == [0, 0, 1, 32, 62, 63, 63]
+
+
+def ramp():
+    return (np.arange(128) * 64.5 / 128 - 32.0) * LSB
+
+
+def test_ideal_converter_has_no_code_error():
+    vd = ramp()
+    assert code_errors(ideal_codes(vd), vd) == 0
+
+
+def test_reversed_ramp_is_caught():
+    vd = ramp()
+    with pytest.raises(MeasurementError):
+        code_errors(ideal_codes(vd), vd[::-1])
+
+
+def test_swapped_sign_is_caught():
+    vd = ramp()
+    assert code_errors(ideal_codes(-vd), vd) > 100
+
+
+def test_error_of_two_codes_counts_and_one_does_not():
+    vd = ramp()
+    codes = ideal_codes(vd)
+    codes[10] += 1
+    assert code_errors(codes, vd) == 0
+    codes[20] += 2
+    assert code_errors(codes, vd) == 1
+
+
+@pytest.mark.parametrize("values", [[0.1, -0.4, 0.3], [0.3, -0.4, 0.1], [-0.4, 0.1, 0.3]])
+def test_worst_in_any_order(values):
+    assert worst(values) == (-0.4, 0.3)
+
+
+def test_worst_refuses_nan():
+    with pytest.raises(MeasurementError):
+        worst([0.1, float("nan")])
+    with pytest.raises(MeasurementError):
+        worst([])
+
+
+@pytest.mark.parametrize("name", ["wrdata_truncated.txt", "wrdata_garbled.txt", "wrdata_no_caldone.txt", "no_such_file.txt"])
+def test_bad_simulator_output_fails(name):
+    with pytest.raises(MeasurementError):
+        read_table(CASES / name, converter.COLUMNS)
+
+
+def synthetic_run(shift=0.0, cal_done=0.5e-6):
+    """An ideal converter's waveforms, sampled every 0.1 ns, with its codes out LATENCY cycles late."""
+    time = np.arange(0, 2.0e-6, 0.1e-9)
+    start, period = converter.RAMP_START, converter.PERIOD
+    lsb_per_second = 64.5 * LSB / (128 * period)
+    vd = np.clip(-32.25 * LSB + (time - start) * lsb_per_second, -32.25 * LSB, 32.25 * LSB)
+    clk = np.where(((time - period / 2) % period) < period / 2, 1.8, 0.0)
+    sampled = np.floor((time - period / 2) / period) * period + period / 2 - converter.LATENCY * period
+    codes = np.clip(ideal_codes(np.interp(sampled, time, vd) + shift), 0, 63)
+    table = {"time": time, "vd": vd, "clock": clk, "caldone": np.where(time > cal_done, 1.8, 0.0)}
+    table["valid"] = table["caldone"]
+    table |= {f"code{bit}": np.where((codes >> bit) & 1, 1.8, 0.0) for bit in range(6)}
+    return table
+
+
+def test_synthetic_run_is_clean():
+    figures = converter.analyse(synthetic_run(), 1.8)
+    assert figures["code_errors"] == 0
+    assert figures["missing_codes"] == 0
+    assert figures["cal_time_ns"] == pytest.approx(450, abs=0.2)
+    assert len(figures["codes"]) == 128
+
+
+def test_shifted_codes_are_errors():
+    figures = converter.analyse(synthetic_run(shift=2.5 * LSB), 1.8)
+    assert figures["code_errors"] > 100
+
+
+def test_late_calibration_is_an_error():
+    figures = converter.analyse(synthetic_run(cal_done=0.7e-6), 1.8)
+    assert figures["code_errors"] == 7 + 1
+
+
+def ideal_folds(vd, width=5.4 * LSB):
+    """Sixteen fold signals of the ideal transfer: tanh stages, centring on F1 and F2, the ring closed through -F0."""
+    def folder(j):
+        stages = [m for m in range(-5, 21) if m % 4 == j]
+        return sum((-1) ** (m // 4) * np.tanh((vd - (4 * m - 30) * LSB) / width) for m in stages) + (j in (1, 2))
+    folders = [folder(j) for j in range(4)] + [-folder(0)]
+    return [((4 - k) * folders[j] + k * folders[j + 1]) / 4 for j in range(4) for k in range(4)]
+
+
+def test_ideal_folds_give_ideal_levels():
+    vd = np.linspace(-0.45, 0.45, 1801)
+    levels, slopes = static.transition_levels(vd, ideal_folds(vd))
+    assert np.allclose(levels, IDEAL_LEVELS, atol=0.1 * LSB)
+    assert slopes[0] < 0 and slopes[1] > 0
+
+
+def test_missing_fold_crossing_fails():
+    vd = np.linspace(-0.45, 0.45, 1801)
+    folds = ideal_folds(vd)
+    folds[5] = np.abs(folds[5]) + 0.01
+    with pytest.raises(MeasurementError):
+        static.transition_levels(vd, folds)
+
+
+def test_offsets_from_a_ramp():
+    ramp = np.arange(-12, 12, 0.25) * 1e-3
+    decisions = np.column_stack([ramp > 2e-3, ramp > -3e-3, ramp > 20e-3, ramp > -20e-3])
+    found = static.offsets(ramp, decisions)
+    assert found[0] == pytest.approx(2.125e-3)
+    assert found[1] == pytest.approx(-2.875e-3)
+    assert np.isnan(found[2]) and np.isnan(found[3])
+    with pytest.raises(MeasurementError):
+        static.offsets(ramp[::-1], decisions)
+
+
+def test_residual_moves_a_level_by_its_slope():
+    slopes = np.where(np.arange(63) % 2, 1.0, -2.0)
+    residuals = np.zeros(16)
+    residuals[static.detector_of(20)] = 1e-3
+    moved = static.referred_levels(IDEAL_LEVELS, slopes, residuals)
+    changed = np.flatnonzero(moved != IDEAL_LEVELS) + 1
+    assert list(changed) == [4, 20, 36, 52]
+    assert moved[19] - IDEAL_LEVELS[19] == pytest.approx(1e-3 / slopes[19])
