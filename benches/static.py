@@ -14,9 +14,9 @@ from kawfold.measure import LSB, MeasurementError, crossings, dnl, read_table, w
 from kawfold.static import FINE, offsets, referred_levels, transition_levels  # noqa: E402
 
 PERIOD = 10e-9
-PRETRIM = (20e-9, 96, 12e-3)
-RELEASE = 1.05e-6
-RESIDUAL = (1.55e-6, 100, 5e-3)
+PRETRIM = (20e-9, 48, 12e-3)
+RELEASE = 0.55e-6
+RESIDUAL = (1.05e-6, 80, 4e-3)
 SWEEP = [(0, -0.42), (50e-9, -0.42), (4.25e-6, 0.42), (4.3e-6, 0.42), (8.5e-6, -0.42)]
 STOP = RESIDUAL[0] + RESIDUAL[1] * PERIOD + 20e-9
 
@@ -107,7 +107,7 @@ def trim_deck(folder, header, netlist):
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 0.1n {STOP:.6g}",
+              f"tran 0.5n {STOP:.6g}",
               "let clock = v(clock_source)",
               "let ramp = v(rampp) - v(rampn)",
               f"linearize clock ramp cal caldone {outputs}",
@@ -156,22 +156,24 @@ def main():
     names = ["time", "clock", "ramp", "cal", "caldone"] + [f"fine{i}" for i in range(FINE)]
     table = read_table(folder / "static_tran.txt", names, least_rows=1000)
     pretrim = offsets(*decisions(table, vdd, PRETRIM[0], PRETRIM[1]))
+    if np.interp(RESIDUAL[0], table["time"], table["caldone"]) < vdd / 2:
+        raise MeasurementError("the start-up search had not finished when the residual ramp began")
     residual = offsets(*decisions(table, vdd, RESIDUAL[0], RESIDUAL[1]))
 
     print("transition  level/LSB  error/LSB  slope  lag/LSB")
     for transition, (level, slope, lag) in enumerate(zip(levels, slopes, (rising - falling) / 2), 1):
         print(f"{transition:10d}  {level / LSB:+9.3f}  {level / LSB - transition + 32:+9.3f}  {slope:+6.3f}  {lag / LSB:+7.3f}")
     for i in range(FINE):
-        print(f"pretrim_mv = {pretrim[i] * 1e3:.4g}")
+        print(f"pretrim_mv = {pretrim[i] * 1e3:.3f}")
     for i in range(FINE):
-        print(f"residual_mv = {residual[i] * 1e3:.4g}")
+        print(f"residual_mv = {residual[i] * 1e3:.3f}")
     # a detector that never flipped on the ramp has no residual, so the dnl is unknown and printed as nan
     if np.isnan(residual).any():
         least = most = np.nan
     else:
         least, most = worst(dnl(referred_levels(levels, slopes, residual)))
-    print(f"dnl_lsb = {least:.4g}")
-    print(f"dnl_lsb = {most:.4g}")
+    print(f"dnl_lsb = {least:.4f}")
+    print(f"dnl_lsb = {most:.4f}")
 
 
 if __name__ == "__main__":

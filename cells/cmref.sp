@@ -1,6 +1,5 @@
 .subckt cmref VDD VSS NB VCMD
-* Fourteen folder half loads at 15 uA drop the same as one folder load at its
-* mean of 3.5 tails.
+* fourteen folder half loads at 15 uA drop the same as one folder load at its mean of 3.5 tails
 xr1 VDD C1 VSS sky130_fd_pr__res_high_po w=2 l=10
 xr2 C1 C2 VSS sky130_fd_pr__res_high_po w=2 l=10
 xr3 C2 C3 VSS sky130_fd_pr__res_high_po w=2 l=10

@@ -2,8 +2,7 @@
 xstage PG NG OUTP OUTN NB VSS stage
 
 * loads
-* Each side carries half a tail on average, so it gets fourteen folder half
-* loads in series to sit at VCMD.
+* each side carries half a tail on average, so it gets fourteen folder half loads in series to sit at VCMD
 xp1 VDD P1 VSS sky130_fd_pr__res_high_po w=2 l=10
 xp2 P1 P2 VSS sky130_fd_pr__res_high_po w=2 l=10
 xp3 P2 P3 VSS sky130_fd_pr__res_high_po w=2 l=10

@@ -1,6 +1,6 @@
 .subckt folder0 VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB OUTP OUTN
-* Stages beyond the range keep the neighbours of the end crossings the same
-* as in the middle. Falling stages are wired with their outputs swapped.
+* stages beyond the range give the end crossings the same neighbours as the middle ones
+* falling stages have their outputs swapped
 xp24n1 P24 N1 OUTN OUTP NB VSS stage
 xp20n5 P20 N5 OUTP OUTN NB VSS stage
 xp16n9 P16 N9 OUTN OUTP NB VSS stage
@@ -31,9 +31,8 @@ xloadn1 VDD LOADN VSS sky130_fd_pr__res_high_po w=2 l=10
 xloadn2 LOADN OUTN VSS sky130_fd_pr__res_high_po w=2 l=10
 
 * centring
-* A stage with both drains on one load sinks exactly one tail at the same
-* tail voltage as the others. An identical stage with its tail off matches
-* the capacitance on the other load.
+* a whole stage with both drains on one load sinks one tail at the same tail voltage as the others,
+* where a plain sink drew more, and the same stage with its tail off matches the other load's capacitance
 xcentre P12 N13 OUTN OUTN NB VSS stage
 xmatch P12 N13 OUTP OUTP VSS VSS stage
 .ends

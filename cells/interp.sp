@@ -1,5 +1,5 @@
 .subckt interp VSS S0P S0N S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N S8P S8N S9P S9N S10P S10N S11P S11N S12P S12N S13P S13N S14P S14N S15P S15N
-* The last section runs from F3 to F0 with its outputs swapped.
+* the last section runs from F3 to F0 with its outputs swapped
 
 * positive ring
 xr0p S0P S1P VSS sky130_fd_pr__res_high_po w=1 l=15

@@ -2,8 +2,7 @@
 xloop VDD VSS VREF NB PS NS SENSE SENSE refloop
 .ends
 
-* The replica top and the amplifier input are separate pins here so that the
-* loop can be broken in a testbench. Only refgen closes it.
+* the replica top and the amplifier input are separate pins so that a testbench can break the loop
 .subckt refloop VDD VSS VREF NB PS NS SENSE AMPIN
 
 * error amplifier
@@ -16,8 +15,8 @@ xtail TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xcomp PS VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * replica source and string
-* The 18k head resistor puts the replica drain near the string top, so the
-* replica and the string sources see the same drain voltage at mid-scale.
+* the 18k head resistor puts the replica drain near the string top, so the replica and string sources
+* see the same drain voltage at mid-scale
 xsource HEAD PS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 xhead HEAD SENSE VSS sky130_fd_pr__res_high_po w=1 l=55
 xs24 SENSE R24 VSS refsegment
@@ -47,7 +46,7 @@ xs1 R2 R1 VSS refsegment
 xs0 R1 VSS VSS refsegment
 
 * sink bias
-* The copy also gets a head resistor so that its drain matches the replica.
+* the copy has a head resistor too, so that its drain matches the replica
 xcopy COPY PS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 xcopyhead COPY NS VSS sky130_fd_pr__res_high_po w=1 l=45
 xdiode NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58

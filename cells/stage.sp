@@ -1,5 +1,5 @@
 .subckt stage PG NG OUTP OUTN NB VSS
-* pair, 12.6 um2 for matching, W/L near 100 for weak inversion
+* pair, 12.6 um2 for matching, w/l near 100 for weak inversion
 xpg OUTN PG TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xng OUTP NG TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 

@@ -1,6 +1,6 @@
 .subckt string VDD VSS IN PS NS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25
 * source, four replica pfets
-* W/L 100 for a low saturation voltage at the top of the range
+* w/l 100 for a low saturation voltage at the top of the range
 xsource1 T25 PS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 xsource2 T25 PS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 xsource3 T25 PS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
@@ -33,7 +33,7 @@ xr1 T2 T1 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xr0 T1 T0 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 
 * middle segment split at the input
-* Each half is two units in parallel, so both halves match the other segments exactly.
+* each half is two units in parallel, so both halves match the other segments
 xupper1 T13 IN VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xupper2 T13 IN VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xlower1 IN T12 VSS sky130_fd_pr__res_high_po w=5 l=1.28

@@ -20,3 +20,48 @@ Centring current offset in F1 and F2
 
 Common offset of every folder
    After a generator edit one half of each load kept its old length, which offset every folder by about 12 mV (1.1 LSB). S14 looked right throughout because it is (F3 - F0)/2 and the common offset cancels. The voltage across each load half is now printed in the DC bring-up, and the folder outputs themselves are checked, not only the ring taps.
+
+Detector
+--------
+
+Decision memory in the SR latch
+   The NAND inputs sat directly on the StrongARM nodes, and their gate capacitance depended on the held state. Code 8 tripped 10 mV late and the search froze at code 11 instead of 8. Each latch node now drives two small inverters before the SR latch.
+
+Two codes of systematic trim offset
+   The resistance of each trim driver in series with its gate capacitor made the switched capacitors look smaller during regeneration than the fixed capacitor tied to the rail. The fixed capacitor now returns through an nfet equal to the bit 3 driver, and every driver is scaled with its capacitor.
+
+Pre-trim sigma of 4.7 mV
+   Latch mismatch dominated, from minimum-length cross-coupled devices behind a preamplifier gain of 4.8. The latch devices were lengthened, the loads raised to 32 kohm and the input pair made 6 um2, which gives 2.4 mV. The 2 mV target needs about 10 um2 of pair, which breaks the 20 fF input capacitance target at 30 uA, so the row stays open.
+
+Input capacitance of 35 fF
+   Miller multiplication of the input pair's gate-drain overlap set it. Cross-coupled MIM capacitors of about 4.5 fF from each gate to the opposite drain bring it to 18 fF.
+
+Trim step too large, then too small
+   The step moved from 3.3 to 1.1 mV as the preamplifier gain and the node capacitance changed. The unit capacitor was rescaled to an nfet of 1.68 um by 0.15 um, which gives 1.53 mV at tt.
+
+Trim step spread over corners
+   The step is 0.67 mV at ss_cold, 1.53 mV at tt and about 2.9 mV at ff_hot, against 1.2 to 2.0 mV. The preamplifier gain accounts for 1.6 times of the spread and the latch's integration time for the rest. A wider latch pair, a current-limited latch tail and capacitors on the internal nodes each left the spread above 3 times. This is open, and a trim that acts in the preamplifier is the likely fix.
+
+Logic and co-simulation
+-----------------------
+
+A 74-bit d_cosim port hung ngspice
+   The Icarus interface reads at most 32 bits of a port. The co-simulation wrapper gives the output vector in three ports of 32 bits or fewer.
+
+Bit order of d_cosim ports
+   The Icarus interface maps the first node of a port to its most significant bit, so ``benches/cosim.inc`` lists every port from the top bit down. A probe deck confirmed the order.
+
+A bubble at the start of the edge search
+   A single wrong fine bit next to where the search starts flipped the polarity and moved the code by 16. A majority of three neighbours around the Johnson ring now filters each fine bit, so a single bubble costs at most two codes.
+
+d_cosim loses its ports in a DC analysis
+   Any ``op`` or ``dc`` before the transient leaves the co-simulator with no inputs or outputs (ngspice warns of mismatched counts of 21/0 and 74/0) and the logic never runs. The static bench measures the core in one deck and the detectors with the logic in another, both of the same seed, and takes the detectors' common mode from the cmref output by sources stacked on it, not from an operating point.
+
+Bench traps
+-----------
+
+DC convergence of the front end under ngbehavior=hsa
+   With the kit's models in HSPICE-compatible mode, every point of a DC sweep of the front end took about 500 Newton iterations with gmin stepping, so a 1 mV sweep took over three minutes. The same sweep converges in three iterations a point without hsa. The static bench takes the crossings from a slow triangle of vd (0.2 mV/ns up, then down) in a transient instead, which takes seconds, and averages the two ramps' levels, which differ by 0.03 LSB of lag at tt.
+
+Measures evaluated twice
+   ngspice evaluates the deck's ``.meas`` lines again at the end of a ``.control`` block, on whichever plot is current. After ``linearize`` the transient's currents are not in that plot, so the power measures failed the second time and voided the run. The converter deck measures power with ``meas`` commands inside the control block.

@@ -23,9 +23,8 @@ module calibration (
     assign frozen_next = frozen | fine;
     assign last_step   = &frozen_next || step == 4'd15;
 
-    // Every register here is clocked on the falling edge, so trims move while
-    // the latches are in reset and fine holds the decision of the rising edge
-    // just before.
+    // every register here is clocked on the falling edge, so trims move while the latches
+    // are in reset and fine holds the decision of the rising edge just before
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;

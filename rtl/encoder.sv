@@ -39,10 +39,8 @@ module encoder (
         end
     end
 
-    // Fine bits form a Johnson code read as fine[0] up to fine[15] and then
-    // inverted back to fine[0]. A three-bit majority around that ring removes
-    // a single bubble before the edge search, because a bubble next to the
-    // scan start would otherwise flip the polarity and move the code by 16.
+    // a three-bit majority around the johnson ring removes a single bubble before the edge
+    // search, because a bubble next to the scan start would flip the polarity and move the code by 16
     assign ring = {~fine_sample[0], fine_sample, ~fine_sample[15]};
 
     always_comb

@@ -9,8 +9,8 @@ module kawfold_cosim (
 
     logic [73:0] out;
 
-    // The Icarus shim of d_cosim reads only the first 32 bits of a port and
-    // hangs on a wider one, so the output vector leaves in three words.
+    // the icarus shim of d_cosim reads only the first 32 bits of a port and hangs on a wider one,
+    // so the output vector leaves in three words
     assign {out_high, out_middle, out_low} = out;
 
     kawfold_logic logic_top (

@@ -34,8 +34,8 @@ module kawfold_logic (
         .cal_fault (cal_fault)
     );
 
-    // The detectors decide on rising edge n and are sampled on the falling
-    // edge after it. Code and valid for that decision change on rising edge n + 3.
+    // a decision of rising edge n is sampled on the falling edge after it, and its code and valid
+    // change on rising edge n + 3
     encoder encoder (
         .clk    (clk),
         .rst_n  (reset_n),

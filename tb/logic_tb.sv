@@ -26,9 +26,9 @@ module logic_tb;
     endtask
 
     // detector model
-    // Offsets are in tenths of a trim step. With the inputs shorted and the half-unit
-    // capacitor on, a detector reads 1 when trim - 7.5 exceeds its offset.
-    // The first decision after a trim change is inverted to stand for kickback.
+    // offsets are in tenths of a trim step. With the inputs shorted and the half unit on, a detector
+    // reads 1 when trim - 7.5 exceeds its offset, and the first decision after a trim change is
+    // inverted to stand for kickback
     int          tenths [0:15];
     real         offset [0:15];
     int          level = 0;
@@ -138,8 +138,8 @@ module logic_tb;
         @(posedge clk);
         #1 check_reset_state();
 
-        // Checked at every falling edge from reset release: cal and trims
-        // change on falling edge 2, and the search ends on edge 10 + 2 x code.
+        // checked at every falling edge from reset release, since cal and trims change on falling
+        // edge 2 and the search ends on edge 10 + 2 x code
         while (falls < 10 + 2 * longest + 4) begin
             @(negedge clk);
             #1;
@@ -171,8 +171,7 @@ module logic_tb;
                  longest, 10 + 2 * longest, cal_fault);
     endtask
 
-    // Code must follow exactly three rising edges after the decision, and
-    // valid only for decisions made after cal_done.
+    // code follows exactly three rising edges after its decision, valid only after cal_done
     always @(posedge clk) begin
         int decided;
 

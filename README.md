@@ -1,0 +1,68 @@
+# Kawfold
+
+Kawfold is a 6-bit, 100 MS/s folding and interpolating ADC for the 1.8 V domain of SKY130. Four folders with a folding factor of 4 and a resistive interpolation ring by 4 give sixteen fold signals, which sixteen zero-crossing detectors turn into a cyclic thermometer code. Three coarse comparators give the two coarse bits. After every reset the detectors short their inputs and trim their own offsets with a 4-bit gate-capacitor trim, under a start-up search in the logic. The full scale is 0.8 V differential (12.5 mV a code) about a 1.0 V common mode, set by VREF = 0.625 V through a ratio of identical resistors.
+
+```
+             +--------+   taps P0..P25    +---------------------+  S0..S15   +-----------------+  FINE[15:0]
+  INP ------>| string |------------------>|  core               |----------->| 16 detectors    |-------------+
+             +--------+                   |  folders F0..F3     |            | (self-trimming) |             |
+             +--------+   taps N0..N25    |  interpolation ring |   VCMD     +-----------------+             v
+  INN ------>| string |------------------>|  cmref              |-------------------^     ^ TRIM, CAL  +----------------+
+             +--------+                   +---------------------+                         +------------| kawfold_logic  |--> code[5:0]
+                 ^ PS, NS                        P16/N8, P12/N12, P8/N16                               | encoder and    |--> valid
+  VREF -->[ refgen ]                             +--------------+   +---------------+  COARSE[2:0]     | calibration    |--> cal_done
+  IBIAS ->[ bias ]--> NB (every tail)            | 3 coarse     |-->| 3 comparators |----------------->|                |--> cal_fault
+  CLK --->[ clock ]--> CLKL (latches), CLKD (logic)  | stages   |   +---------------+                  +----------------+
+                                                 +--------------+
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) and from `signoff run signoff/kawfold.toml`, the run that continuous integration makes, at the corner named. The model and the layout are not built yet, so no figure comes from them.
+
+| Row of the specification | Limit | Result | Where |
+|---|---|---|---|
+| conversion_typical: ramp samples more than 1 LSB off | 0 | 0 of 128 | tt |
+| conversion | 0 | 0 at every corner | tt, ss_cold, ss_hot, ff_hot |
+| missing_codes on the 128-sample ramp | 0 | 0 at every corner | tt, ss_cold, ss_hot, ff_hot |
+| calibration_time after reset release | 800 ns at most | 260.3 to 260.5 ns | tt, ss_cold, ss_hot, ff_hot |
+| power at 100 MS/s (VDD, VREF and IBIAS) | 6 mW at most | 4.08 mW | tt |
+| residual_offset at the detector input | within 3 mV | -1.5 to +1.8 mV | 8 samples at each corner |
+| pretrim_offset (printed only) | none | -6.75 to +6.25 mV | 8 samples at each corner |
+| dnl from the core's crossings and the residuals | within 0.5 LSB | -0.462 to +0.441 LSB | 8 samples at each corner |
+| bandwidth of folders and ring at a zero crossing | 200 MHz at least | 141.6 MHz (ss_cold), 128.5 MHz (ss_hot), unmet | ss_cold, ss_hot |
+| refgen_stability, phase margin of the reference loop | 60 degrees at least | 75.8 to 80.7 degrees | tt, ss_cold, ss_hot, ff_hot |
+| sndr, sndr_45mhz, model_agreement | | not run, the model is not built | |
+| logic_bench, logic_reset, logic slack and routing | | not run, not built | |
+
+The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The budgets of the plan that are not rows of the specification were measured on the blocks alone. The detector's trim step is 1.53 mV at tt but 0.67 mV at ss_cold and about 2.9 mV at ff_hot, against 1.2 to 2.0 mV, and its pre-trim sigma is 2.4 mV against 2 mV. The fold's tanh is 8.5 LSB wide at ss_hot against 7 LSB. Each is described in `doc/design_notes.rst`.
+
+The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures.
+
+## Commands
+
+The main job simulates the whole converter at the typical corner and prints its codes and figures:
+
+    make converter
+
+The tests run the measurement code's own tests and then `signoff run` on every configuration in `signoff/`:
+
+    make test
+
+`make static`, `make folder_ac` and `make refgen_loop` run one bench at one corner (`CORNER=ss_hot`, for example). `make logic-test` runs the logic's Icarus testbench.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification from the project's own benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Besides it, the benches need ngspice 45 with its d_cosim code model, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and Python with NumPy, SciPy and pytest (`.ci/run` installs the last two from PyPI).
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block; `kawfold.sp` is the analog top |
+| benches/ | ngspice decks, the static bench's script and the logic's co-simulation bridges |
+| rtl/, tb/ | SystemVerilog logic and its Icarus testbench |
+| kawfold/ | Python measurement code |
+| signoff/ | the sign-off configuration, the copied limits file and the pending list |
+| tests/ | pytest tests and their cases |
+| doc/ | design review and design notes |
