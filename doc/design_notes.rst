@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic runs at tt unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic runs at tt of block benches used while designing, which the project does not keep, unless an entry names a bench of the project.
 
 Front end
 ---------

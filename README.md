@@ -18,7 +18,7 @@ Kawfold is a 6-bit, 100 MS/s folding and interpolating ADC for the 1.8 V domain 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from `signoff run signoff/kawfold.toml`, the run that continuous integration makes, at the corner named. The model and the layout are not built yet, so no figure comes from them.
+Every figure below comes from the schematic (no block is drawn yet), in the run of `signoff run signoff/kawfold.toml` that `.ci/run` makes, at the corner named. That run took 17 minutes on 8 cores. The model and the layout are not built yet, so no figure comes from them.
 
 | Row of the specification | Limit | Result | Where |
 |---|---|---|---|
@@ -28,14 +28,14 @@ Every figure below comes from the schematic (no block is drawn yet) and from `si
 | calibration_time after reset release | 800 ns at most | 260.3 to 260.5 ns | tt, ss_cold, ss_hot, ff_hot |
 | power at 100 MS/s (VDD, VREF and IBIAS) | 6 mW at most | 4.08 mW | tt |
 | residual_offset at the detector input | within 3 mV | -1.5 to +1.8 mV | 8 samples at each corner |
-| pretrim_offset (printed only) | none | -6.75 to +6.25 mV | 8 samples at each corner |
+| pretrim_offset (printed only) | none | -7.0 to +6.5 mV | 8 samples at each corner |
 | dnl from the core's crossings and the residuals | within 0.5 LSB | -0.462 to +0.441 LSB | 8 samples at each corner |
 | bandwidth of folders and ring at a zero crossing | 200 MHz at least | 141.6 MHz (ss_cold), 128.5 MHz (ss_hot), unmet | ss_cold, ss_hot |
 | refgen_stability, phase margin of the reference loop | 60 degrees at least | 75.8 to 80.7 degrees | tt, ss_cold, ss_hot, ff_hot |
 | sndr, sndr_45mhz, model_agreement | | not run, the model is not built | |
 | logic_bench, logic_reset, logic slack and routing | | not run, not built | |
 
-The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The budgets of the plan that are not rows of the specification were measured on the blocks alone. The detector's trim step is 1.53 mV at tt but 0.67 mV at ss_cold and about 2.9 mV at ff_hot, against 1.2 to 2.0 mV, and its pre-trim sigma is 2.4 mV against 2 mV. The fold's tanh is 8.5 LSB wide at ss_hot against 7 LSB. Each is described in `doc/design_notes.rst`.
+The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The budgets of the plan that are not rows of the specification were measured on the schematic of each block alone, in design runs whose benches the project does not keep. The detector's trim step is 1.53 mV at tt but 0.67 mV at ss_cold and about 2.9 mV at ff_hot, against 1.2 to 2.0 mV, and its pre-trim sigma is 2.4 mV against 2 mV. The fold's tanh is 8.5 LSB wide at ss_hot against 7 LSB. Each is described in `doc/design_notes.rst`.
 
 The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures.
 
