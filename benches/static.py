@@ -70,7 +70,7 @@ def sweep_deck(header, netlist):
              f"tran 5n {SWEEP[-1][0]:.6g} 0 5n",
              "let sweep = v(vd)",
              *(f"let s{i} = v(s{i}p) - v(s{i}n)" for i in range(FINE)),
-             f"wrdata static_dc.txt sweep {folds}",
+             f"wrdata sweep.txt sweep {folds}",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -111,7 +111,7 @@ def trim_deck(folder, header, netlist):
               "let clock = v(clock_source)",
               "let ramp = v(rampp) - v(rampn)",
               f"linearize clock ramp cal caldone {outputs}",
-              f"wrdata static_tran.txt clock ramp cal caldone {outputs}",
+              f"wrdata trim.txt clock ramp cal caldone {outputs}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -145,7 +145,7 @@ def main():
     simulate(folder, "sweep", sweep_deck(header, netlist))
     simulate(folder, "trim", trim_deck(folder, header, netlist))
 
-    sweep = read_table(folder / "static_dc.txt", ["time", "sweep"] + [f"s{i}" for i in range(FINE)], least_rows=1500)
+    sweep = read_table(folder / "sweep.txt", ["time", "sweep"] + [f"s{i}" for i in range(FINE)], least_rows=1500)
     ramps = []
     for first, last in ((SWEEP[1][0], SWEEP[2][0]), (SWEEP[3][0], SWEEP[4][0])):
         window = (sweep["time"] > first) & (sweep["time"] < last)
@@ -154,7 +154,7 @@ def main():
     (rising, rising_slopes), (falling, falling_slopes) = ramps
     levels, slopes = (rising + falling) / 2, (rising_slopes + falling_slopes) / 2
     names = ["time", "clock", "ramp", "cal", "caldone"] + [f"fine{i}" for i in range(FINE)]
-    table = read_table(folder / "static_tran.txt", names, least_rows=1000)
+    table = read_table(folder / "trim.txt", names, least_rows=1000)
     pretrim = offsets(*decisions(table, vdd, PRETRIM[0], PRETRIM[1]))
     if np.interp(RESIDUAL[0], table["time"], table["caldone"]) < vdd / 2:
         raise MeasurementError("the start-up search had not finished when the residual ramp began")
