@@ -18,7 +18,7 @@ Kawfold is a 6-bit, 100 MS/s folding and interpolating ADC for the 1.8 V domain 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in the run of `signoff run signoff/kawfold.toml` that `.ci/run` makes, at the corner named. That run took 17 minutes on 8 cores. The model and the layout are not built yet, so no figure comes from them.
+Every figure below comes from the schematic (no block is drawn yet), in the run of `signoff run signoff/kawfold.toml` that `.ci/run` makes, at the corner named. The whole of `.ci/run` took 14 to 17 minutes on 8 cores in two runs on clean clones. The model and the layout are not built yet, so no figure comes from them.
 
 | Row of the specification | Limit | Result | Where |
 |---|---|---|---|
