@@ -2,6 +2,7 @@ Kawfold converter: calibration, then a 128-sample ramp
 .include ../cells/folder.sp
 .include ../cells/core.sp
 .include ../cells/coarse.sp
+.include ../cells/fine.sp
 .include ../cells/kawfold.sp
 .include cosim.inc
 
@@ -32,11 +33,13 @@ xkawfold VDD VSS INP INN VREF IBIAS CLK CAL
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 COARSE0 COARSE1 COARSE2 CLKD kawfold
 
 .save v(vdd) v(sp) v(sn) v(clock_source) v(valid) v(caldone) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vvdd) i(vref)
+.save v(clkd) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9) v(fine10) v(fine11) v(fine12) v(fine13) v(fine14) v(fine15) v(coarse0) v(coarse1) v(coarse2)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 1.925u
+* steps no longer than the logic's output delay (cosim.inc)
+tran 0.1n 1.925u 0 0.3n
 
 * power over the ramp, with the VREF current counted at VDD (IBIAS is drawn from VDD itself)
 meas tran supply avg v(vdd) from=0.6u to=1.88u
@@ -47,7 +50,7 @@ print power_mw
 
 let vd = v(sp) - v(sn)
 let clock = v(clock_source)
-linearize vd clock valid caldone code0 code1 code2 code3 code4 code5
-wrdata converter.txt vd clock valid caldone code0 code1 code2 code3 code4 code5
+linearize vd clock valid caldone code0 code1 code2 code3 code4 code5 clkd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1 coarse2
+wrdata converter.txt vd clock valid caldone code0 code1 code2 code3 code4 code5 clkd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1 coarse2
 .endc
 .end

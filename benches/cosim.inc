@@ -1,5 +1,7 @@
 * logic in d_cosim
-.model kawfold_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/kawfold_cosim.vvp"] delay=10p
+* about a flop's clock-to-output delay; with the analog step held at or below it, the co-simulator posts
+* its outputs without cutting back an analog step, which it cannot follow back in time
+.model kawfold_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/kawfold_cosim.vvp"] delay=300p
 .model kawfold_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model kawfold_drive dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=30p t_fall=30p
 .model kawfold_readout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p

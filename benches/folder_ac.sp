@@ -1,16 +1,17 @@
-Kawfold folder and ring bandwidth at a zero crossing
+Kawfold folder and ring bandwidth at zero crossings near both ends and the middle
 .include ../cells/folder.sp
 .include ../cells/core.sp
 .include ../cells/coarse.sp
+.include ../cells/fine.sp
 
-* S2 crosses zero at transition 36
-.param vcm=1.0 lsb=12.5m vd_hold={(36 - 32)*lsb}
+* S0 crosses zero at transitions 2 and 34, S12 at 62
+.param vcm=1.0
 
 * platform
 vvdd VDD 0 {vdd}
 vvss VSS 0 0
-vsp sp 0 dc {vcm + vd_hold/2} ac 0.5
-vsn sn 0 dc {vcm - vd_hold/2} ac 0.5 180
+vsp sp 0 dc {vcm} ac 0.5
+vsn sn 0 dc {vcm} ac 0.5 180
 rsp sp INP 50
 rsn sn INN 50
 vref vref_source 0 0.625
@@ -33,34 +34,61 @@ xcoarse1 VDD VSS P12 N12 NB C1P C1N coarse
 xcoarse2 VDD VSS P8 N16 NB C2P C2N coarse
 
 * detectors at rest, trims balanced
-xfine0 VDD VSS S0P S0N VCMD VSS VSS VSS VSS VSS VDD NB FINE0 detector
-xfine1 VDD VSS S1P S1N VCMD VSS VSS VSS VSS VSS VDD NB FINE1 detector
-xfine2 VDD VSS S2P S2N VCMD VSS VSS VSS VSS VSS VDD NB FINE2 detector
-xfine3 VDD VSS S3P S3N VCMD VSS VSS VSS VSS VSS VDD NB FINE3 detector
-xfine4 VDD VSS S4P S4N VCMD VSS VSS VSS VSS VSS VDD NB FINE4 detector
-xfine5 VDD VSS S5P S5N VCMD VSS VSS VSS VSS VSS VDD NB FINE5 detector
-xfine6 VDD VSS S6P S6N VCMD VSS VSS VSS VSS VSS VDD NB FINE6 detector
-xfine7 VDD VSS S7P S7N VCMD VSS VSS VSS VSS VSS VDD NB FINE7 detector
-xfine8 VDD VSS S8P S8N VCMD VSS VSS VSS VSS VSS VDD NB FINE8 detector
-xfine9 VDD VSS S9P S9N VCMD VSS VSS VSS VSS VSS VDD NB FINE9 detector
-xfine10 VDD VSS S10P S10N VCMD VSS VSS VSS VSS VSS VDD NB FINE10 detector
-xfine11 VDD VSS S11P S11N VCMD VSS VSS VSS VSS VSS VDD NB FINE11 detector
-xfine12 VDD VSS S12P S12N VCMD VSS VSS VSS VSS VSS VDD NB FINE12 detector
-xfine13 VDD VSS S13P S13N VCMD VSS VSS VSS VSS VSS VDD NB FINE13 detector
-xfine14 VDD VSS S14P S14N VCMD VSS VSS VSS VSS VSS VDD NB FINE14 detector
-xfine15 VDD VSS S15P S15N VCMD VSS VSS VSS VSS VSS VDD NB FINE15 detector
+xfine VDD VSS S0P S0N S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N
++ S8P S8N S9P S9N S10P S10N S11P S11N S12P S12N S13P S13N S14P S14N S15P S15N
++ VCMD VSS VSS
++ VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD
++ VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD
++ VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD
++ VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD
++ NB
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 fine
 xcomparator0 VDD VSS C0P C0N VCMD VSS VSS VSS VSS VSS VDD NB COARSE0 detector
 xcomparator1 VDD VSS C1P C1N VCMD VSS VSS VSS VSS VSS VDD NB COARSE1 detector
 xcomparator2 VDD VSS C2P C2N VCMD VSS VSS VSS VSS VSS VDD NB COARSE2 detector
 
 .control
 set num_threads=1
-save v(S2P) v(S2N)
+save v(S0P) v(S0N) v(S12P) v(S12N)
+
+* transition 2, far down both strings
+alter vsp dc = 0.8125
+alter vsn dc = 1.1875
 op
-let s2_dc = v(S2P) - v(S2N)
-echo "s2_dc_mv = $&s2_dc"
+let s_dc = 1e3 * (v(S0P) - v(S0N))
+echo "s_dc_mv = $&s_dc"
 ac dec 40 100k 10g
-let gain = mag(v(S2P) - v(S2N))
+let gain = mag(v(S0P) - v(S0N))
+meas ac gain_low find gain at=100k
+let corner = gain_low/sqrt(2)
+meas ac f3db when gain=corner fall=1
+let bw = f3db/1e6
+echo "slope_vv = $&gain_low"
+echo "bw_mhz = $&bw"
+
+* transition 34, taps next to the inputs
+alter vsp dc = 1.0125
+alter vsn dc = 0.9875
+op
+let s_dc = 1e3 * (v(S0P) - v(S0N))
+echo "s_dc_mv = $&s_dc"
+ac dec 40 100k 10g
+let gain = mag(v(S0P) - v(S0N))
+meas ac gain_low find gain at=100k
+let corner = gain_low/sqrt(2)
+meas ac f3db when gain=corner fall=1
+let bw = f3db/1e6
+echo "slope_vv = $&gain_low"
+echo "bw_mhz = $&bw"
+
+* transition 62, far up both strings
+alter vsp dc = 1.1875
+alter vsn dc = 0.8125
+op
+let s_dc = 1e3 * (v(S12P) - v(S12N))
+echo "s_dc_mv = $&s_dc"
+ac dec 40 100k 10g
+let gain = mag(v(S12P) - v(S12N))
 meas ac gain_low find gain at=100k
 let corner = gain_low/sqrt(2)
 meas ac f3db when gain=corner fall=1

@@ -14,9 +14,9 @@ from kawfold.measure import LSB, MeasurementError, crossings, dnl, read_table, w
 from kawfold.static import FINE, offsets, referred_levels, transition_levels  # noqa: E402
 
 PERIOD = 10e-9
-PRETRIM = (20e-9, 48, 12e-3)
-RELEASE = 0.55e-6
-RESIDUAL = (1.05e-6, 80, 4e-3)
+PRETRIM = (20e-9, 24, 12e-3)
+RELEASE = 0.29e-6
+RESIDUAL = (0.75e-6, 32, 4e-3)
 SWEEP = [(0, -0.42), (50e-9, -0.42), (4.25e-6, 0.42), (4.3e-6, 0.42), (8.5e-6, -0.42)]
 STOP = RESIDUAL[0] + RESIDUAL[1] * PERIOD + 20e-9
 
@@ -88,7 +88,8 @@ def trim_deck(folder, header, netlist):
     halves = [(0, 0)] + ramp_points(*PRETRIM) + [(RELEASE - 30e-9, PRETRIM[2]), (RELEASE - 20e-9, 0)]
     halves += [(RESIDUAL[0] - 20e-9, 0), (RESIDUAL[0] - 10e-9, -RESIDUAL[2])] + ramp_points(*RESIDUAL)
     outputs = " ".join(f"fine{i}" for i in range(FINE))
-    lines = ["* static bench: detector offsets before and after the start-up search", *platform(header, netlist), cosim,
+    lines = ["* static bench: detector offsets before and after the start-up search", *platform(header, netlist),
+             f'.include "{ROOT}/cells/fine.sp"', cosim,
              "xcmref VDD VSS NB VCMD cmref",
              "vclk clock_source 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)",
              "rclk clock_source CLK 50",
@@ -100,14 +101,15 @@ def trim_deck(folder, header, netlist):
              f"vrampp rampp VCMD pwl({pwl(halves, 0.5)})",
              f"vrampn VCMD rampn pwl({pwl(halves, 0.5)})"]
     for i in range(FINE):
-        trims = " ".join(f"TRIM{4 * i + bit}" for bit in range(4))
-        lines += [f"rdp{i} rampp DP{i} 3k", f"rdn{i} rampn DN{i} 3k",
-                  f"xdetector{i} VDD VSS DP{i} DN{i} VCMD CAL CLKL {trims} NB FINE{i} detector"]
+        lines += [f"rdp{i} rampp DP{i} 3k", f"rdn{i} rampn DN{i} 3k"]
+    inputs = " ".join(f"DP{i} DN{i}" for i in range(FINE))
+    trims = " ".join(f"TRIM{bit}" for bit in range(4 * FINE))
+    lines += [f"xfine VDD VSS {inputs} VCMD CAL CLKL {trims} NB {outputs} fine"]
     lines += [".save v(vcmd) v(clock_source) v(rampp) v(rampn) v(cal) v(caldone) " + " ".join(f"v(fine{i})" for i in range(FINE)),
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 0.5n {STOP:.6g}",
+              f"tran 0.5n {STOP:.6g} 0 0.3n",
               "let clock = v(clock_source)",
               "let ramp = v(rampp) - v(rampn)",
               f"linearize clock ramp cal caldone {outputs}",
@@ -120,9 +122,13 @@ def trim_deck(folder, header, netlist):
 def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
     if done.returncode:
         raise MeasurementError(f"ngspice exited with {done.returncode}; see {name}.log")
+    failure = re.search(r"^.*(\berror\b|time reversal|time is behind|timestep too small|aborted).*$", log, re.I | re.M)
+    if failure:
+        raise MeasurementError(f"ngspice reported '{failure[0].strip()[:120]}'; see {name}.log")
 
 
 def decisions(table, vdd, start, cycles):

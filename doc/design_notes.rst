@@ -54,6 +54,9 @@ Bit order of d_cosim ports
 A bubble at the start of the edge search
    A single wrong fine bit next to where the search starts flipped the polarity and moved the code by 16. A majority of three neighbours around the Johnson ring now filters each fine bit, so a single bubble costs at most two codes.
 
+Time reversal in the co-simulation
+   With a d_cosim output delay of 10 ps, each logic output that fell inside an analog step cut that step back to just after the event. Where the shortened step was rejected again, the analog time fell behind the logic, which cannot go back, and ngspice printed "time reversal in Icarus Shim VPI" errors. They appeared in the static bench's trim decks at ss_cold and ss_hot, where nothing read the log, and in a converter run with a looser charge tolerance, where signoff voided the run. The output delay is now 300 ps, about a flop's clock-to-output, and both decks hold the analog step at 0.3 ns or less, so no output ever cuts a step back. The static bench now fails on any error line in an ngspice log.
+
 d_cosim loses its ports in a DC analysis
    Any ``op`` or ``dc`` before the transient leaves the co-simulator with no inputs or outputs (ngspice warns of mismatched counts of 21/0 and 74/0) and the logic never runs. The static bench measures the core in one deck and the detectors with the logic in another, both of the same seed, and takes the detectors' common mode from the cmref output by sources stacked on it, not from an operating point.
 
@@ -65,3 +68,7 @@ DC convergence of the front end under ngbehavior=hsa
 
 Measures evaluated twice
    ngspice evaluates the deck's ``.meas`` lines again at the end of a ``.control`` block, on whichever plot is current. After ``linearize`` the transient's currents are not in that plot, so the power measures failed the second time and voided the run. The converter deck measures power with ``meas`` commands inside the control block.
+
+CI run time
+   The first landing's CI took 6373 s and failed, against 838 s in a clean clone on 8 cores. The CI machine is described as having two cores, so its run time follows the sum of the bench runs (about 99 CPU-minutes then, 77 of them in the 32 static runs). Which row failed could not be read from the part of the CI log that was kept; the time reversal above is the one error found here that voids a run. The static trim deck now runs 1.09 us instead of 1.87 us (a 24-cycle pre-trim ramp of 1 mV steps, reset released at 0.29 us, a 32-cycle residual ramp of 0.25 mV steps from 0.75 us, after the longest possible search), and every run sets chgtol=1e-13, which cuts the time steps of a detector run by about 40 %. On two samples at tt, every residual moved by 0.2 mV or less against the default tolerance, and at chgtol=1e-12 two detectors froze at other codes, so the looser value was not taken. The converter's steps are held at 0.3 ns, not 0.1 ns, which cuts its time points by about a third.
+

@@ -87,3 +87,33 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
      - minor
      - Each folder keeps four stages with crossings inside the range. The bracketing and dummy stages lie outside it and are needed by findings 1 and 2.
      - recorded here, and in the datasheet once written
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised three more cases. Each was checked by the shortest run that shows it, and all three held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - FINE and COARSE change within about 1 ns of the rising edge that the latches decide on. A logic that registered them on the rising edge of CLKD, behind its own clock tree, could take a word of two samples, and a slow ramp of 0.5 LSB a sample would never show it.
+     - serious
+     - The encoder and the calibration capture FINE and COARSE on the falling edge of CLKD. The converter bench measures, at every corner, how long before and after each falling edge the detector outputs are steady. The flow's SDC will take its input delays from the same figures at the slow and fast corners.
+     - converter bench (capture_setup, capture_hold) at every corner; logic_flow once built
+   * - 17
+     - A crossing near either end of the range is fed from taps about 7.5 string segments from the inputs, so its string delay is several times that of a mid-scale crossing. A bandwidth bench at mid-scale alone hides the worst case.
+     - serious
+     - folder_ac runs at transitions 2, 34 and 62 and prints all three figures, so the lowest one is judged. The string and folder rebudget is open with the bandwidth row.
+     - folder_ac (bandwidth) at ss_cold and ss_hot
+   * - 18
+     - Without mismatch every detector freezes at the same code, so swapped trim nibbles or a reversed bit order between the logic and the detectors would pass the converter bench, and a static bench with its own wiring would not see them.
+     - serious
+     - The sixteen detectors with their TRIM and FINE wiring are one subcircuit (``fine``), used by the analog top, the static bench and folder_ac. The static bench trims it through the RTL in d_cosim with mismatch on.
+     - static bench (residual_offset, dnl) at every corner; fault_trim_bit once written

@@ -4,14 +4,16 @@ import sys
 
 import numpy as np
 
-from .measure import LSB, MeasurementError, bits_to_codes, code_errors, crossings, ideal_codes, missing_codes, read_table
+from .measure import (LSB, MeasurementError, bits_to_codes, capture_margins, code_errors, crossings, ideal_codes, missing_codes,
+                      read_table)
 
 PERIOD = 10e-9
 LATENCY = 3
 RAMP_START = 0.6e-6
 RAMP_SAMPLES = 128
 RESET_RELEASE = 50e-9
-COLUMNS = ["time", "vd", "clock", "valid", "caldone"] + [f"code{bit}" for bit in range(6)]
+CAPTURED = [f"fine{bit}" for bit in range(16)] + [f"coarse{bit}" for bit in range(3)]
+COLUMNS = ["time", "vd", "clock", "valid", "caldone"] + [f"code{bit}" for bit in range(6)] + ["clkd"] + CAPTURED
 
 
 def analyse(table, vdd):
@@ -30,6 +32,9 @@ def analyse(table, vdd):
     codes = bits_to_codes(np.column_stack([level(f"code{bit}", readout) for bit in range(6)]))
     valid = level("valid", readout)
 
+    # the logic captures the detectors on the falling edge of CLKD
+    setup, hold = capture_margins(time, table["clkd"], [table[name] for name in CAPTURED], half, RESET_RELEASE)
+
     done = crossings(time, table["caldone"], half)
     late = not level("caldone", np.array([RAMP_START]))[0]
     errors = code_errors(codes, vd) + int(np.count_nonzero(~valid & (np.abs(codes - ideal_codes(vd)) <= 1))) + int(late)
@@ -39,6 +44,8 @@ def analyse(table, vdd):
         "missing_codes": len(missing_codes(codes[valid])),
         "missing": missing_codes(codes[valid]),
         "cal_time_ns": (done[0] - RESET_RELEASE) * 1e9 if len(done) else float("nan"),
+        "capture_setup_ns": setup * 1e9,
+        "capture_hold_ns": hold * 1e9,
     }
 
 
@@ -48,7 +55,7 @@ def report(figures, out=sys.stdout):
         print(f"{sample:6d}  {vd / LSB:+7.3f}  {code:4d}  {ideal_codes(vd):5d}  {int(valid):5d}", file=out)
     if figures["missing"]:
         print("missing: " + " ".join(map(str, figures["missing"])), file=out)
-    for name in ("code_errors", "missing_codes", "cal_time_ns"):
+    for name in ("code_errors", "missing_codes", "cal_time_ns", "capture_setup_ns", "capture_hold_ns"):
         print(f"{name} = {figures[name]:g}", file=out)
 
 

@@ -52,6 +52,23 @@ def crossings(time, value, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def capture_margins(time, clock, signals, level, start=0.0):
+    """Least time from a change of any signal to the falling clock edge after it (setup) and before it (hold)."""
+    falls = crossings(time, clock, level, rising=False)
+    falls = falls[falls >= start]
+    changes = [crossings(time, signal, level, rising) for signal in signals for rising in (True, False)]
+    changes = np.sort(np.concatenate(changes)) if changes else np.array([])
+    changes = changes[changes >= start]
+    if len(falls) < 2 or not len(changes):
+        raise MeasurementError("no falling clock edge or no change of the captured signals to time")
+    after = np.searchsorted(falls, changes)
+    inside = (after > 0) & (after < len(falls))
+    changes, after = changes[inside], after[inside]
+    if not len(changes):
+        raise MeasurementError("no change of the captured signals between two falling clock edges")
+    return float(np.min(falls[after] - changes)), float(np.min(changes - falls[after - 1]))
+
+
 def ideal_codes(vd):
     return np.clip(np.floor(np.asarray(vd) / LSB + 1e-9) + CODES // 2, 0, CODES - 1).astype(int)
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from kawfold import converter, static
-from kawfold.measure import LSB, MeasurementError, code_errors, dnl, ideal_codes, missing_codes, read_table, worst
+from kawfold.measure import (LSB, MeasurementError, capture_margins, code_errors, dnl, ideal_codes, missing_codes, read_table,
+                             worst)
 
 CASES = Path(__file__).parent / "cases"
 IDEAL_LEVELS = (np.arange(1, 64) - 32) * LSB
@@ -85,9 +86,10 @@ def test_worst_refuses_nan():
         worst([])
 
 
-@pytest.mark.parametrize("name", ["wrdata_truncated.txt", "wrdata_garbled.txt", "wrdata_no_caldone.txt", "no_such_file.txt"])
-def test_bad_simulator_output_fails(name):
-    with pytest.raises(MeasurementError):
+@pytest.mark.parametrize("name, reason", [("wrdata_truncated.txt", "has 4 values"), ("wrdata_garbled.txt", "not numeric"),
+                                          ("wrdata_no_caldone.txt", "no column caldone"), ("no_such_file.txt", "No such file")])
+def test_bad_simulator_output_fails(name, reason):
+    with pytest.raises(MeasurementError, match=reason):
         read_table(CASES / name, converter.COLUMNS)
 
 
@@ -103,6 +105,10 @@ def synthetic_run(shift=0.0, cal_done=0.5e-6):
     table = {"time": time, "vd": vd, "clock": clk, "caldone": np.where(time > cal_done, 1.8, 0.0)}
     table["valid"] = table["caldone"]
     table |= {f"code{bit}": np.where((codes >> bit) & 1, 1.8, 0.0) for bit in range(6)}
+    # one detector toggles 0.7 ns after every rising edge, the others hold
+    toggles = np.floor((time - period / 2 - 0.7e-9) / period) % 2
+    table |= {name: np.zeros_like(time) for name in converter.CAPTURED}
+    table |= {"clkd": clk, "fine0": np.where(toggles > 0, 1.8, 0.0)}
     return table
 
 
@@ -114,6 +120,12 @@ def test_synthetic_run_is_clean():
     assert len(figures["codes"]) == 128
 
 
+def test_synthetic_capture_margins():
+    figures = converter.analyse(synthetic_run(), 1.8)
+    assert figures["capture_setup_ns"] == pytest.approx(4.3, abs=0.15)
+    assert figures["capture_hold_ns"] == pytest.approx(5.7, abs=0.15)
+
+
 def test_shifted_codes_are_errors():
     figures = converter.analyse(synthetic_run(shift=2.5 * LSB), 1.8)
     assert figures["code_errors"] > 100
@@ -122,6 +134,44 @@ def test_shifted_codes_are_errors():
 def test_late_calibration_is_an_error():
     figures = converter.analyse(synthetic_run(cal_done=0.7e-6), 1.8)
     assert figures["code_errors"] == 7 + 1
+
+
+def clock_and_change(delay, period=10e-9):
+    """A clock rising at 0, 10, 20 ns and a signal that toggles delay after each rising edge, at 10 ps steps."""
+    time = np.arange(0, 200e-9, 10e-12)
+    clock = np.where((time % period) < period / 2, 1.8, 0.0)
+    signal = np.where(np.floor((time - delay) / period) % 2 > 0, 1.8, 0.0)
+    return time, clock, signal
+
+
+def test_capture_margins_from_the_falling_edge():
+    time, clock, signal = clock_and_change(0.8e-9)
+    setup, hold = capture_margins(time, clock, [signal], 0.9)
+    assert setup == pytest.approx(4.2e-9, abs=20e-12)
+    assert hold == pytest.approx(5.8e-9, abs=20e-12)
+
+
+def test_capture_margins_catch_a_change_near_the_falling_edge():
+    time, clock, signal = clock_and_change(5.3e-9)
+    setup, hold = capture_margins(time, clock, [signal], 0.9)
+    assert setup == pytest.approx(9.7e-9, abs=20e-12)
+    assert hold == pytest.approx(0.3e-9, abs=20e-12)
+
+
+def test_capture_margins_take_the_worst_signal_in_any_order():
+    time, clock, early = clock_and_change(0.8e-9)
+    late = clock_and_change(2.5e-9)[2]
+    forward = capture_margins(time, clock, [early, late], 0.9)
+    backward = capture_margins(time, clock, [late, early], 0.9)
+    assert forward == backward
+    assert forward[0] == pytest.approx(2.5e-9, abs=20e-12)
+    assert forward[1] == pytest.approx(5.8e-9, abs=20e-12)
+
+
+def test_capture_margins_need_changes():
+    time, clock, signal = clock_and_change(0.8e-9)
+    with pytest.raises(MeasurementError):
+        capture_margins(time, clock, [np.zeros_like(time)], 0.9)
 
 
 def ideal_folds(vd, width=5.4 * LSB):
