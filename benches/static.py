@@ -14,11 +14,12 @@ from kawfold.measure import LSB, MeasurementError, crossings, dnl, read_table, w
 from kawfold.static import FINE, offsets, referred_levels, transition_levels  # noqa: E402
 
 PERIOD = 10e-9
-PRETRIM = (20e-9, 24, 12e-3)
-RELEASE = 0.29e-6
-RESIDUAL = (0.75e-6, 32, 4e-3)
+PRETRIM = (20e-9, 20, 10e-3)
+RELEASE = 0.25e-6
+SEARCH = 0.42e-6
+RESIDUAL = (30e-9, 28, 3.5e-3)
 SWEEP = [(0, -0.42), (50e-9, -0.42), (4.25e-6, 0.42), (4.3e-6, 0.42), (8.5e-6, -0.42)]
-STOP = RESIDUAL[0] + RESIDUAL[1] * PERIOD + 20e-9
+STOP = RELEASE + SEARCH + RESIDUAL[0] + RESIDUAL[1] * PERIOD + 20e-9
 
 
 def ramp_points(start, cycles, span):
@@ -76,7 +77,7 @@ def sweep_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def trim_deck(folder, header, netlist):
+def trim_deck(folder, header, netlist, vdd):
     """Sixteen detectors, untrimmed and then trimmed by the logic, each on a slow ramp about VCMD."""
     cosim = (ROOT / "benches/cosim.inc").read_text().replace("$ROOT", str(ROOT))
     # ngspice lowers the case of sim_args, so the logic goes in by a link of a lower-case name
@@ -86,7 +87,13 @@ def trim_deck(folder, header, netlist):
     cosim = re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./cosim"', cosim)
 
     halves = [(0, 0)] + ramp_points(*PRETRIM) + [(RELEASE - 30e-9, PRETRIM[2]), (RELEASE - 20e-9, 0)]
-    halves += [(RESIDUAL[0] - 20e-9, 0), (RESIDUAL[0] - 10e-9, -RESIDUAL[2])] + ramp_points(*RESIDUAL)
+
+    # the residual ramp starts a fixed time after cal_done, from a clock of microseconds since then,
+    # and the run stops at its end, so a short search shortens the run
+    delay, length, span = RESIDUAL[0] * 1e6, RESIDUAL[1] * PERIOD * 1e6, RESIDUAL[2]
+    residual = (f"(v(elapsed) < {delay - 0.01:.6g} ? 0 : (v(elapsed) < {delay:.6g} ? "
+                f"{-span:.6g} * (v(elapsed) - {delay - 0.01:.6g}) / 0.01 : "
+                f"{-span:.6g} + {2 * span:.6g} * (v(elapsed) - {delay:.6g}) / {length:.6g})) / 2")
     outputs = " ".join(f"fine{i}" for i in range(FINE))
     lines = ["* static bench: detector offsets before and after the start-up search", *platform(header, netlist),
              f'.include "{ROOT}/cells/fine.sp"', cosim,
@@ -98,17 +105,23 @@ def trim_deck(folder, header, netlist):
              "vcoarse0 COARSE0 0 0",
              "vcoarse1 COARSE1 0 0",
              "vcoarse2 COARSE2 0 0",
-             f"vrampp rampp VCMD pwl({pwl(halves, 0.5)})",
-             f"vrampn VCMD rampn pwl({pwl(halves, 0.5)})"]
+             f"belapsed 0 elapsed i = v(caldone) > {vdd / 2:.6g} ? 1u : 0",
+             "celapsed elapsed 0 1p",
+             "relapsed elapsed 0 1g",
+             f"vrampp pretrim_p VCMD pwl({pwl(halves, 0.5)})",
+             f"vrampn VCMD pretrim_n pwl({pwl(halves, 0.5)})",
+             f"bresidualp rampp pretrim_p v = {residual}",
+             f"bresidualn pretrim_n rampn v = {residual}"]
     for i in range(FINE):
         lines += [f"rdp{i} rampp DP{i} 3k", f"rdn{i} rampn DN{i} 3k"]
     inputs = " ".join(f"DP{i} DN{i}" for i in range(FINE))
     trims = " ".join(f"TRIM{bit}" for bit in range(4 * FINE))
     lines += [f"xfine VDD VSS {inputs} VCMD CAL CLKL {trims} NB {outputs} fine"]
-    lines += [".save v(vcmd) v(clock_source) v(rampp) v(rampn) v(cal) v(caldone) " + " ".join(f"v(fine{i})" for i in range(FINE)),
+    lines += [".save v(elapsed) v(vcmd) v(clock_source) v(rampp) v(rampn) v(cal) v(caldone) " + " ".join(f"v(fine{i})" for i in range(FINE)),
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
+              f"stop when v(elapsed) > {delay + length + 0.01:.6g}",
               f"tran 0.5n {STOP:.6g} 0 0.3n",
               "let clock = v(clock_source)",
               "let ramp = v(rampp) - v(rampn)",
@@ -136,6 +149,8 @@ def decisions(table, vdd, start, cycles):
     time = table["time"]
     edges = crossings(time, table["clock"], vdd / 2)
     edges = edges[(edges > start) & (edges < start + cycles * PERIOD)]
+    if len(edges) != cycles:
+        raise MeasurementError(f"{len(edges)} clock edges from {start * 1e9:.1f} ns, not {cycles}")
     ramp = np.interp(edges, time, table["ramp"])
     readout = edges + PERIOD / 2
     outputs = np.column_stack([np.interp(readout, time, table[f"fine{i}"]) > vdd / 2 for i in range(FINE)])
@@ -149,7 +164,7 @@ def main():
     # The core's operating point takes hundreds of iterations a point under ngbehavior=hsa, so its crossings
     # come from a slow triangle of vd instead of a DC sweep, and the two ramps' levels are averaged to cancel the lag.
     simulate(folder, "sweep", sweep_deck(header, netlist))
-    simulate(folder, "trim", trim_deck(folder, header, netlist))
+    simulate(folder, "trim", trim_deck(folder, header, netlist, vdd))
 
     sweep = read_table(folder / "sweep.txt", ["time", "sweep"] + [f"s{i}" for i in range(FINE)], least_rows=1500)
     ramps = []
@@ -162,9 +177,10 @@ def main():
     names = ["time", "clock", "ramp", "cal", "caldone"] + [f"fine{i}" for i in range(FINE)]
     table = read_table(folder / "trim.txt", names, least_rows=1000)
     pretrim = offsets(*decisions(table, vdd, PRETRIM[0], PRETRIM[1]))
-    if np.interp(RESIDUAL[0], table["time"], table["caldone"]) < vdd / 2:
-        raise MeasurementError("the start-up search had not finished when the residual ramp began")
-    residual = offsets(*decisions(table, vdd, RESIDUAL[0], RESIDUAL[1]))
+    done = crossings(table["time"], table["caldone"], vdd / 2)
+    if not len(done):
+        raise MeasurementError("the start-up search did not finish")
+    residual = offsets(*decisions(table, vdd, done[0] + RESIDUAL[0], RESIDUAL[1]))
 
     print("transition  level/LSB  error/LSB  slope  lag/LSB")
     for transition, (level, slope, lag) in enumerate(zip(levels, slopes, (rising - falling) / 2), 1):

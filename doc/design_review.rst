@@ -91,7 +91,11 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
 Second review
 -------------
 
-A second reading of the plan and the specification raised three more cases. Each was checked by the shortest run that shows it, and all three held.
+A second reading of the plan and the specification raised three more cases, and each held against the plan as written. Each was checked by a short schematic run.
+
+- Capture edge: the RTL already captured FINE and COARSE on the falling edge of CLKD. The converter bench, now timing them, gives 3.0 to 3.4 ns of setup and 5.3 to 5.5 ns of hold at tt, ss_hot and ff_hot.
+- String delay: folder_ac at ss_hot gives 79 MHz at transitions 2 and 62 against 117 MHz at transition 34.
+- Trim wiring: the static bench at tt, two samples, on a copy with the trim nibbles of detectors 3 and 12 swapped in the detector bank, put those two detectors' residuals at 1.5 and 2.0 mV or beyond the 4 mV ramp, so the residual and DNL rows failed. The converter bench was not run with the swap.
 
 .. list-table::
    :header-rows: 1
