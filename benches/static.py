@@ -14,10 +14,10 @@ from kawfold.measure import LSB, MeasurementError, crossings, dnl, read_table, w
 from kawfold.static import FINE, offsets, referred_levels, transition_levels  # noqa: E402
 
 PERIOD = 10e-9
-PRETRIM = (20e-9, 20, 10e-3)
-RELEASE = 0.25e-6
+PRETRIM = (20e-9, 16, 10e-3)
+RELEASE = 0.21e-6
 SEARCH = 0.42e-6
-RESIDUAL = (30e-9, 28, 3.5e-3)
+RESIDUAL = (30e-9, 24, 3.5e-3)
 SWEEP = [(0, -0.42), (50e-9, -0.42), (4.25e-6, 0.42), (4.3e-6, 0.42), (8.5e-6, -0.42)]
 STOP = RELEASE + SEARCH + RESIDUAL[0] + RESIDUAL[1] * PERIOD + 20e-9
 
@@ -86,7 +86,7 @@ def trim_deck(folder, header, netlist, vdd):
     vvp.symlink_to(ROOT / "build/logic/kawfold_cosim.vvp")
     cosim = re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./cosim"', cosim)
 
-    halves = [(0, 0)] + ramp_points(*PRETRIM) + [(RELEASE - 30e-9, PRETRIM[2]), (RELEASE - 20e-9, 0)]
+    halves = [(0, 0)] + ramp_points(*PRETRIM) + [(RELEASE - 20e-9, 0)]
 
     # the residual ramp starts a fixed time after cal_done, from a clock of microseconds since then,
     # and the run stops at its end, so a short search shortens the run
@@ -125,7 +125,6 @@ def trim_deck(folder, header, netlist, vdd):
               f"tran 0.5n {STOP:.6g} 0 0.3n",
               "let clock = v(clock_source)",
               "let ramp = v(rampp) - v(rampn)",
-              f"linearize clock ramp cal caldone {outputs}",
               f"wrdata trim.txt clock ramp cal caldone {outputs}",
               ".endc",
               ".end"]
@@ -153,6 +152,8 @@ def decisions(table, vdd, start, cycles):
         raise MeasurementError(f"{len(edges)} clock edges from {start * 1e9:.1f} ns, not {cycles}")
     ramp = np.interp(edges, time, table["ramp"])
     readout = edges + PERIOD / 2
+    if readout[-1] > time[-1]:
+        raise MeasurementError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the last decision is read")
     outputs = np.column_stack([np.interp(readout, time, table[f"fine{i}"]) > vdd / 2 for i in range(FINE)])
     return ramp, outputs
 

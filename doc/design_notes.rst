@@ -43,7 +43,7 @@ Trim step spread over corners
    The step is 0.67 mV at ss_cold, 1.53 mV at tt and about 2.9 mV at ff_hot, against 1.2 to 2.0 mV. The preamplifier gain accounts for 1.6 times of the spread and the latch's integration time for the rest. A wider latch pair, a current-limited latch tail and capacitors on the internal nodes each left the spread above 3 times. This is open, and a trim that acts in the preamplifier is the likely fix.
 
 DNL at ff_hot on a half-step boundary
-   At ff_hot the trim step is about 3.2 mV, so two neighbouring detectors can end up to 3.2 mV apart after calibration, which is about 0.3 LSB of DNL through the fold slope. In ff_hot sample 1, two detectors sit within about 0.1 mV of half a step from balance, and which code each freezes at follows the simulator's tolerances: its DNL is 0.41 LSB at the default charge tolerance, 0.49 LSB at chgtol=1e-15 and reltol=1e-4, and 0.555 LSB at chgtol=1e-13. The row is listed as unmet until the trim step spread is closed.
+   At ff_hot the trim step is about 3.2 mV against 2.0 mV, and the fold slope at the detector inputs is 0.61 V/V against 0.8 V/V, so two neighbouring detectors that end half a step off on either side move a code width by up to 0.42 LSB. In ff_hot sample 1, two detectors sit within about 0.1 mV of half a step from balance, and which code each freezes at follows the simulator's tolerances: its DNL is 0.41 LSB at the default charge tolerance, 0.49 LSB at chgtol=1e-15 and reltol=1e-4, and 0.555 LSB at chgtol=1e-13. The core's crossings alone give at most 0.29 LSB at ff_hot in the CI run. The row is listed as unmet until the trim step spread and the slope at ff_hot are closed.
 
 Logic and co-simulation
 -----------------------
@@ -72,6 +72,9 @@ DC convergence of the front end under ngbehavior=hsa
 Measures evaluated twice
    ngspice evaluates the deck's ``.meas`` lines again at the end of a ``.control`` block, on whichever plot is current. After ``linearize`` the transient's currents are not in that plot, so the power measures failed the second time and voided the run. The converter deck measures power with ``meas`` commands inside the control block.
 
+A stopped transient and linearize
+   When the trim deck's ``stop when`` condition ends the transient, ngspice reports "Too many iterations without convergence" after the line that says the condition was met, although the run converged up to that point. ``linearize`` would then extend the table to the deck's stop time with made-up rows, so the trim deck writes its raw time points, and the static bench checks that every decision it reads lies inside the data.
+
 CI run time
-   The first landing's CI took 6373 s and failed, against 838 s in a clean clone on 8 cores. The CI machine is described as having two cores, so its run time follows the sum of the bench runs (about 99 CPU-minutes then, 77 of them in the 32 static runs). Which row failed could not be read from the part of the CI log that was kept; the time reversal above is the one error found here that voids a run. The static trim deck now runs about 0.9 us instead of 1.87 us: a 20-cycle pre-trim ramp of 1 mV steps, reset released at 0.25 us, and a 28-cycle residual ramp of 0.25 mV steps that starts 30 ns after cal_done, with the run stopped at its end. Every run sets chgtol=1e-13, which cuts the time steps of a detector run by about 40 %. On two samples at tt, every residual moved by 0.2 mV or less against the default tolerance, and at chgtol=1e-12 two detectors froze at other codes, so the looser value was not taken. The converter's steps are held at 0.3 ns, not 0.1 ns, which cuts its time points by about a third.
+   The first landing's CI took 6373 s and failed, against 838 s in a clean clone on 8 cores. The CI machine is described as having two cores, so its run time follows the sum of the bench runs (about 99 CPU-minutes then, 77 of them in the 32 static runs). Which row failed could not be read from the part of the CI log that was kept; the time reversal above is the one error found here that voids a run. The static trim deck now runs about 0.8 us instead of 1.87 us: a 16-cycle pre-trim ramp of 1.25 mV steps, reset released at 0.21 us, and a 24-cycle residual ramp of 0.29 mV steps that starts 30 ns after cal_done, with the run stopped at its end. Every run sets chgtol=1e-13, which cuts the time steps of a detector run by about 40 %. On two samples at tt, every residual moved by 0.2 mV or less against the default tolerance, and at chgtol=1e-12 two detectors froze at other codes, so the looser value was not taken. The converter's steps are held at 0.3 ns, not 0.1 ns, which cuts its time points by about a third.
 

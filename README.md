@@ -18,24 +18,26 @@ Kawfold is a 6-bit, 100 MS/s folding and interpolating ADC for the 1.8 V domain 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in the run of `signoff run signoff/kawfold.toml` that `.ci/run` makes, at the corner named. The whole of `.ci/run` took 14 to 17 minutes on 8 cores in two runs on clean clones. The model and the layout are not built yet, so no figure comes from them.
+Every figure below comes from the schematic (no block is drawn yet), in the run of `signoff run signoff/kawfold.toml` that `.ci/run` made on a clean clone, pinned to two cores, at the corner named. That run of `.ci/run` took CI_TIME. The model and the layout are not built yet, so no figure comes from them.
 
-| Row of the specification | Limit | Result | Where |
+| Row | Limit | Result | Where |
 |---|---|---|---|
 | conversion_typical: ramp samples more than 1 LSB off | 0 | 0 of 128 | tt |
 | conversion | 0 | 0 at every corner | tt, ss_cold, ss_hot, ff_hot |
 | missing_codes on the 128-sample ramp | 0 | 0 at every corner | tt, ss_cold, ss_hot, ff_hot |
-| calibration_time after reset release | 800 ns at most | 260.3 to 260.5 ns | tt, ss_cold, ss_hot, ff_hot |
-| power at 100 MS/s (VDD, VREF and IBIAS) | 6 mW at most | 4.08 mW | tt |
-| residual_offset at the detector input | within 3 mV | -1.5 to +1.8 mV | 8 samples at each corner |
-| pretrim_offset (printed only) | none | -7.0 to +6.5 mV | 8 samples at each corner |
-| dnl from the core's crossings and the residuals | within 0.5 LSB | -0.462 to +0.441 LSB | 8 samples at each corner |
-| bandwidth of folders and ring at a zero crossing | 200 MHz at least | 141.6 MHz (ss_cold), 128.5 MHz (ss_hot), unmet | ss_cold, ss_hot |
-| refgen_stability, phase margin of the reference loop | 60 degrees at least | 75.8 to 80.7 degrees | tt, ss_cold, ss_hot, ff_hot |
+| calibration_time after reset release | 800 ns at most | CAL_TIME | tt, ss_cold, ss_hot, ff_hot |
+| power at 100 MS/s (VDD, VREF and IBIAS) | 6 mW at most | POWER | tt |
+| residual_offset at the detector input | within 3 mV | RESIDUAL | 8 samples at each corner |
+| pretrim_offset (printed only) | none | PRETRIM | 8 samples at each corner |
+| dnl from the core's crossings and the residuals | within 0.5 LSB | DNL | 8 samples at each corner |
+| bandwidth of folders and ring at transitions 2, 34 and 62 | 200 MHz at least | BANDWIDTH | ss_cold, ss_hot |
+| refgen_stability, phase margin of the reference loop | 60 degrees at least | REFGEN | tt, ss_cold, ss_hot, ff_hot |
+| capture_setup, FINE and COARSE steady before the falling CLKD edge (project row) | 1 ns at least | SETUP | tt, ss_cold, ss_hot, ff_hot |
+| capture_hold, FINE and COARSE steady after the falling CLKD edge (project row) | 1 ns at least | HOLD | tt, ss_cold, ss_hot, ff_hot |
 | sndr, sndr_45mhz, model_agreement | | not run, the model is not built | |
 | logic_bench, logic_reset, logic slack and routing | | not run, not built | |
 
-The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The budgets of the plan that are not rows of the specification were measured on the schematic of each block alone, in design runs whose benches the project does not keep. The detector's trim step is 1.53 mV at tt but 0.67 mV at ss_cold and about 2.9 mV at ff_hot, against 1.2 to 2.0 mV, and its pre-trim sigma is 2.4 mV against 2 mV. The fold's tanh is 8.5 LSB wide at ss_hot against 7 LSB. Each is described in `doc/design_notes.rst`.
+The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The budgets of the plan that are not rows of the specification were measured on the schematic of each block alone, in design runs whose benches the project does not keep. The detector's trim step is 1.53 mV at tt but 0.67 mV at ss_cold and about 2.9 to 3.2 mV at ff_hot, against 1.2 to 2.0 mV, and its pre-trim sigma is 2.4 mV against 2 mV. The fold's tanh is 8.5 LSB wide at ss_hot against 7 LSB, and the fold slope at the detector inputs is 0.61 V/V at ff_hot against 0.8 V/V (from the static bench's crossings). Each is described in `doc/design_notes.rst`.
 
 The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures.
 
@@ -59,7 +61,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block; `kawfold.sp` is the analog top |
+| cells/ | one SPICE subcircuit per block; `fine.sp` is the bank of sixteen detectors with their trim wiring, `kawfold.sp` the analog top |
 | benches/ | ngspice decks, the static bench's script and the logic's co-simulation bridges |
 | rtl/, tb/ | SystemVerilog logic and its Icarus testbench |
 | kawfold/ | Python measurement code |
