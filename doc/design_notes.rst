@@ -76,5 +76,5 @@ A stopped transient and linearize
    When the trim deck's ``stop when`` condition ends the transient, ngspice reports "Too many iterations without convergence" after the line that says the condition was met, although the run converged up to that point. ``linearize`` would then extend the table to the deck's stop time with made-up rows, so the trim deck writes its raw time points, and the static bench checks that every decision it reads lies inside the data.
 
 CI run time
-   The first landing's CI took 6373 s and failed, against 838 s in a clean clone on 8 cores. The CI machine is described as having two cores, so its run time follows the sum of the bench runs (about 99 CPU-minutes then, 77 of them in the 32 static runs). Which row failed could not be read from the part of the CI log that was kept; the time reversal above is the one error found here that voids a run. The static trim deck now runs about 0.8 us instead of 1.87 us: a 16-cycle pre-trim ramp of 1.25 mV steps, reset released at 0.21 us, and a 24-cycle residual ramp of 0.29 mV steps that starts 30 ns after cal_done, with the run stopped at its end. Every run sets chgtol=1e-13, which cuts the time steps of a detector run by about 40 %. On two samples at tt, every residual moved by 0.2 mV or less against the default tolerance, and at chgtol=1e-12 two detectors froze at other codes, so the looser value was not taken. The converter's steps are held at 0.3 ns, not 0.1 ns, which cuts its time points by about a third.
+   The first landing's CI took 6373 s and failed, against 838 s in a clean clone on 8 cores. The CI machine is described as having two cores, so its run time follows the sum of the bench runs (about 99 CPU-minutes then, 77 of them in the 32 static runs). Which row failed could not be read from the part of the CI log that was kept; the time reversal above is the one error found here that voids a run. The static trim deck now runs about 0.8 us instead of 1.87 us: a 16-cycle pre-trim ramp of 1.25 mV steps, reset released at 0.21 us, and a 24-cycle residual ramp of 0.29 mV steps that starts 30 ns after cal_done, with the run stopped at its end. Every run sets chgtol=1e-13, which cuts the time steps of a detector run by about 40 %. On two samples at tt, every residual moved by 0.2 mV or less against the default tolerance, and at chgtol=1e-12 two detectors froze at other codes, so the looser value was not taken. The converter's steps are held at 0.3 ns, not 0.1 ns, which cuts its time points by about a third. In a clean clone pinned to two cores, ``.ci/run`` took 3011 s before these changes and 1131 s after them.
 

@@ -18,22 +18,22 @@ Kawfold is a 6-bit, 100 MS/s folding and interpolating ADC for the 1.8 V domain 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in the run of `signoff run signoff/kawfold.toml` that `.ci/run` made on a clean clone, pinned to two cores, at the corner named. That run of `.ci/run` took CI_TIME. The model and the layout are not built yet, so no figure comes from them.
+Every figure below comes from the schematic (no block is drawn yet), in the run of `signoff run signoff/kawfold.toml` that `.ci/run` made on a clean clone, pinned to two cores, at the corner named. That run of `.ci/run` took 1131 s (18.9 minutes). The previous landing's CI run took 6373 s and failed, and the same code took 3011 s in a clean clone pinned to two cores here, which scales to about 40 minutes in CI for this code (an estimate from the ratio of the two runs, not a measurement). The model and the layout are not built yet, so no figure comes from them.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | conversion_typical: ramp samples more than 1 LSB off | 0 | 0 of 128 | tt |
 | conversion | 0 | 0 at every corner | tt, ss_cold, ss_hot, ff_hot |
 | missing_codes on the 128-sample ramp | 0 | 0 at every corner | tt, ss_cold, ss_hot, ff_hot |
-| calibration_time after reset release | 800 ns at most | CAL_TIME | tt, ss_cold, ss_hot, ff_hot |
-| power at 100 MS/s (VDD, VREF and IBIAS) | 6 mW at most | POWER | tt |
-| residual_offset at the detector input | within 3 mV | RESIDUAL | 8 samples at each corner |
-| pretrim_offset (printed only) | none | PRETRIM | 8 samples at each corner |
-| dnl from the core's crossings and the residuals | within 0.5 LSB | DNL | 8 samples at each corner |
-| bandwidth of folders and ring at transitions 2, 34 and 62 | 200 MHz at least | BANDWIDTH | ss_cold, ss_hot |
-| refgen_stability, phase margin of the reference loop | 60 degrees at least | REFGEN | tt, ss_cold, ss_hot, ff_hot |
-| capture_setup, FINE and COARSE steady before the falling CLKD edge (project row) | 1 ns at least | SETUP | tt, ss_cold, ss_hot, ff_hot |
-| capture_hold, FINE and COARSE steady after the falling CLKD edge (project row) | 1 ns at least | HOLD | tt, ss_cold, ss_hot, ff_hot |
+| calibration_time after reset release | 800 ns at most | 260.55 to 260.75 ns | tt, ss_cold, ss_hot, ff_hot |
+| power at 100 MS/s (VDD, VREF and IBIAS) | 6 mW at most | 4.08 mW | tt |
+| residual_offset at the detector input | within 3 mV | -1.77 to +1.73 mV | 8 samples at each corner |
+| pretrim_offset (printed only) | none | -6.25 to +6.25 mV | 8 samples at each corner |
+| dnl from the core's crossings and the residuals | within 0.5 LSB | -0.452 to +0.555 LSB, unmet at ff_hot (sample 1); -0.278 to +0.355 LSB at the other corners | 8 samples at each corner |
+| bandwidth of folders and ring at transitions 2, 34 and 62 | 200 MHz at least | 92.4 MHz (ss_cold), 79.2 MHz (ss_hot), both at transitions 2 and 62, unmet | ss_cold, ss_hot |
+| refgen_stability, phase margin of the reference loop | 60 degrees at least | 75.8 to 80.7 degrees | tt, ss_cold, ss_hot, ff_hot |
+| capture_setup, FINE and COARSE steady before the falling CLKD edge (project row) | 1 ns at least | 3.13 to 3.42 ns | tt, ss_cold, ss_hot, ff_hot |
+| capture_hold, FINE and COARSE steady after the falling CLKD edge (project row) | 1 ns at least | 5.33 to 5.54 ns | tt, ss_cold, ss_hot, ff_hot |
 | sndr, sndr_45mhz, model_agreement | | not run, the model is not built | |
 | logic_bench, logic_reset, logic slack and routing | | not run, not built | |
 
