@@ -30,7 +30,7 @@ xkawfold VDD VSS INP INN VREF IBIAS CLK CAL
 + TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 TRIM42 
 + TRIM43 TRIM44 TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 
 + TRIM57 TRIM58 TRIM59 TRIM60 TRIM61 TRIM62 TRIM63 
-+ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 COARSE0 COARSE1 COARSE2 CLKD kawfold
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 COARSE0 COARSE1 COARSE2 UNDER OVER CLKD kawfold
 
 .save v(vdd) v(sp) v(sn) v(clock_source) v(valid) v(caldone) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vvdd) i(vref)
 .save v(clkd) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9) v(fine10) v(fine11) v(fine12) v(fine13) v(fine14) v(fine15) v(coarse0) v(coarse1) v(coarse2)

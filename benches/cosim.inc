@@ -7,12 +7,12 @@
 .model kawfold_readout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p
 
 * inputs, most significant bit first
-alogic_in [COARSE2 COARSE1 COARSE0 FINE15 FINE14 FINE13 FINE12 FINE11 FINE10 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 RSTN CLKD]
-+ [logic_in20 logic_in19 logic_in18 logic_in17 logic_in16 logic_in15 logic_in14 logic_in13 logic_in12 logic_in11 logic_in10 logic_in9 logic_in8 logic_in7 logic_in6 logic_in5 logic_in4 logic_in3 logic_in2 logic_in1 logic_in0] kawfold_sense
+alogic_in [OVER UNDER COARSE2 COARSE1 COARSE0 FINE15 FINE14 FINE13 FINE12 FINE11 FINE10 FINE9 FINE8 FINE7 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 RSTN CLKD]
++ [logic_in22 logic_in21 logic_in20 logic_in19 logic_in18 logic_in17 logic_in16 logic_in15 logic_in14 logic_in13 logic_in12 logic_in11 logic_in10 logic_in9 logic_in8 logic_in7 logic_in6 logic_in5 logic_in4 logic_in3 logic_in2 logic_in1 logic_in0] kawfold_sense
 
 * the icarus shim maps each port most significant bit first, and the output leaves in three ports
 * of out[31:0], out[63:32] and out[73:64]
-alogic [logic_in20 logic_in19 logic_in18 logic_in17 logic_in16 logic_in15 logic_in14 logic_in13 logic_in12 logic_in11 logic_in10 logic_in9 logic_in8 logic_in7 logic_in6 logic_in5 logic_in4 logic_in3 logic_in2 logic_in1 logic_in0]
+alogic [logic_in22 logic_in21 logic_in20 logic_in19 logic_in18 logic_in17 logic_in16 logic_in15 logic_in14 logic_in13 logic_in12 logic_in11 logic_in10 logic_in9 logic_in8 logic_in7 logic_in6 logic_in5 logic_in4 logic_in3 logic_in2 logic_in1 logic_in0]
 + [logic_out31 logic_out30 logic_out29 logic_out28 logic_out27 logic_out26 logic_out25 logic_out24 logic_out23 logic_out22 logic_out21 logic_out20 logic_out19 logic_out18 logic_out17 logic_out16
 + logic_out15 logic_out14 logic_out13 logic_out12 logic_out11 logic_out10 logic_out9 logic_out8 logic_out7 logic_out6 logic_out5 logic_out4 logic_out3 logic_out2 logic_out1 logic_out0
 + logic_out63 logic_out62 logic_out61 logic_out60 logic_out59 logic_out58 logic_out57 logic_out56 logic_out55 logic_out54 logic_out53 logic_out52 logic_out51 logic_out50 logic_out49 logic_out48

@@ -105,6 +105,8 @@ def trim_deck(folder, header, netlist, vdd):
              "vcoarse0 COARSE0 0 0",
              "vcoarse1 COARSE1 0 0",
              "vcoarse2 COARSE2 0 0",
+             "vunder UNDER 0 0",
+             "vover OVER 0 0",
              f"belapsed 0 elapsed i = v(caldone) > {vdd / 2:.6g} ? 1u : 0",
              "celapsed elapsed 0 1p",
              "relapsed elapsed 0 1g",

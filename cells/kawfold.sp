@@ -4,7 +4,7 @@
 + TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 TRIM42 
 + TRIM43 TRIM44 TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 
 + TRIM57 TRIM58 TRIM59 TRIM60 TRIM61 TRIM62 TRIM63 
-+ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 COARSE0 COARSE1 COARSE2 CLKD
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 COARSE0 COARSE1 COARSE2 UNDER OVER CLKD
 
 * references and strings
 xbias VDD VSS IBIAS NB bias
@@ -28,6 +28,10 @@ xcoarse0 VDD VSS P16 N8 NB C0P C0N coarse
 xcoarse1 VDD VSS P12 N12 NB C1P C1N coarse
 xcoarse2 VDD VSS P8 N16 NB C2P C2N coarse
 
+* over-range stages, one beyond each end of the range
+xrangelow VDD VSS P21 N4 NB R0P R0N coarse $ crosses at transition -2
+xrangehigh VDD VSS P4 N21 NB R1P R1N coarse $ crosses at transition 66
+
 xclock VDD VSS CLK CLKL CLKD clock
 
 * fine detectors
@@ -45,6 +49,11 @@ xfine VDD VSS S0P S0N S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N
 xcomparator0 VDD VSS C0P C0N VCMD VSS CLKL VSS VSS VSS VDD NB COARSE0 detector
 xcomparator1 VDD VSS C1P C1N VCMD VSS CLKL VSS VSS VSS VDD NB COARSE1 detector
 xcomparator2 VDD VSS C2P C2N VCMD VSS CLKL VSS VSS VSS VDD NB COARSE2 detector
+
+* over-range comparators, untrimmed
+* the low one reads its stage with the inputs swapped, so UNDER is high below the range
+xunder VDD VSS R0N R0P VCMD VSS CLKL VSS VSS VSS VDD NB UNDER detector
+xover VDD VSS R1P R1N VCMD VSS CLKL VSS VSS VSS VDD NB OVER detector
 
 * estimated wire loads
 cw_s0p S0P VSS 8f
@@ -88,6 +97,12 @@ cw_c2n C2N VSS 5f
 cw_coarse0 COARSE0 VSS 10f
 cw_coarse1 COARSE1 VSS 10f
 cw_coarse2 COARSE2 VSS 10f
+cw_r0p R0P VSS 5f
+cw_r0n R0N VSS 5f
+cw_r1p R1P VSS 5f
+cw_r1n R1N VSS 5f
+cw_under UNDER VSS 10f
+cw_over OVER VSS 10f
 cw_vcmd VCMD VSS 40f
 cw_nb NB VSS 60f
 .ends kawfold

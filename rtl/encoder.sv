@@ -3,6 +3,8 @@ module encoder (
     input  logic        rst_n,
     input  logic [15:0] fine,
     input  logic [2:0]  coarse,
+    input  logic        under,
+    input  logic        over,
     input  logic        enable,
     output logic [5:0]  code,
     output logic        valid
@@ -10,14 +12,17 @@ module encoder (
 
     logic [15:0]       fine_sample;
     logic [2:0]        coarse_sample;
+    logic [1:0]        range_sample;
     logic              sample_valid;
 
     logic [4:0]        position;
     logic [1:0]        segment;
+    logic [1:0]        position_range;
     logic              position_valid;
 
     logic signed [3:0] corrected;
     logic [3:0]        offset;
+    logic [1:0]        corrected_range;
     logic              corrected_valid;
 
     logic [17:0]       ring;
@@ -31,10 +36,12 @@ module encoder (
         if (!rst_n) begin
             fine_sample   <= '0;
             coarse_sample <= '0;
+            range_sample  <= '0;
             sample_valid  <= 1'b0;
         end else begin
             fine_sample   <= fine;
             coarse_sample <= coarse;
+            range_sample  <= {over, under};
             sample_valid  <= enable;
         end
     end
@@ -62,10 +69,12 @@ module encoder (
         if (!rst_n) begin
             position       <= '0;
             segment        <= '0;
+            position_range <= '0;
             position_valid <= 1'b0;
         end else begin
             position       <= johnson + 5'd1;
             segment        <= 2'(coarse_sample[0]) + 2'(coarse_sample[1]) + 2'(coarse_sample[2]);
+            position_range <= range_sample;
             position_valid <= sample_valid;
         end
     end
@@ -77,6 +86,7 @@ module encoder (
         if (!rst_n) begin
             corrected       <= '0;
             offset          <= '0;
+            corrected_range <= '0;
             corrected_valid <= 1'b0;
         end else begin
             if (position[4] == segment[0])
@@ -86,19 +96,22 @@ module encoder (
             else
                 corrected <= segment_wide + 4'sd1;
             offset          <= position[3:0];
+            corrected_range <= position_range;
             corrected_valid <= position_valid;
         end
     end
 
     // clamp below and above the range
+    // the coarse correction reaches only half a fold beyond either end, so the over-range
+    // comparators force the code whatever the fine bits say
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code  <= '0;
             valid <= 1'b0;
         end else begin
-            if (corrected < 0)
+            if (corrected_range[0] || corrected < 0)
                 code <= 6'd0;
-            else if (corrected > 3)
+            else if (corrected_range[1] || corrected > 3)
                 code <= 6'd63;
             else
                 code <= {corrected[1:0], offset};

@@ -1,7 +1,7 @@
 `timescale 1ps / 1ps
 
 module kawfold_cosim (
-    input  logic [20:0] in,
+    input  logic [22:0] in,
     output logic [31:0] out_low,
     output logic [31:0] out_middle,
     output logic [9:0]  out_high
@@ -18,6 +18,8 @@ module kawfold_cosim (
         .rst_n     (in[1]),
         .fine      (in[17:2]),
         .coarse    (in[20:18]),
+        .under     (in[21]),
+        .over      (in[22]),
         .code      (out[5:0]),
         .valid     (out[6]),
         .cal       (out[7]),

@@ -3,6 +3,8 @@ module kawfold_logic (
     input  logic        rst_n,
     input  logic [15:0] fine,
     input  logic [2:0]  coarse,
+    input  logic        under,
+    input  logic        over,
     output logic [5:0]  code,
     output logic        valid,
     output logic        cal,
@@ -41,6 +43,8 @@ module kawfold_logic (
         .rst_n  (reset_n),
         .fine   (fine),
         .coarse (coarse),
+        .under  (under),
+        .over   (over),
         .enable (cal_done),
         .code   (code),
         .valid  (valid)

@@ -6,6 +6,8 @@ module logic_tb;
     logic        rst_n;
     logic [15:0] fine = '0;
     logic [2:0]  coarse = '0;
+    logic        under = 1'b0;
+    logic        over = 1'b0;
     logic [5:0]  code;
     logic        valid;
     logic        cal;
@@ -35,7 +37,8 @@ module logic_tb;
     int          bubble = -1;
     logic [63:0] trim_seen = {16{4'd8}};
 
-    function automatic logic [18:0] pattern(input int n);
+    // the over-range comparators cross at transitions -2 and 66
+    function automatic logic [20:0] pattern(input int n);
         int          johnson;
         logic [15:0] bits;
         logic [2:0]  segments;
@@ -45,7 +48,7 @@ module logic_tb;
             bits[i] = (johnson <= 16) ? (i < johnson) : (i >= johnson - 16);
         for (int k = 0; k < 3; k++)
             segments[k] = n >= 16 * (k + 1);
-        return {segments, bits};
+        return {n >= 66, n < -2, segments, bits};
     endfunction
 
     function automatic int expected_trim(input real value);
@@ -57,7 +60,7 @@ module logic_tb;
 
     always @(posedge clk) begin
         logic [15:0] decision;
-        logic [18:0] levels;
+        logic [20:0] levels;
 
         levels = pattern(level);
         if (bubble >= 0)
@@ -69,6 +72,8 @@ module logic_tb;
         #0.3;
         fine   <= cal ? decision : levels[15:0];
         coarse <= levels[18:16];
+        under  <= levels[19];
+        over   <= levels[20];
     end
 
     // edge counts and history
@@ -232,6 +237,10 @@ module logic_tb;
         for (int n = -4; n <= 68; n++)
             convert(n, -1, clamp(n), clamp(n));
         for (int n = 68; n >= -4; n--)
+            convert(n, -1, clamp(n), clamp(n));
+
+        // up to twice full scale, where the fine bits wrap
+        for (int n = -70; n <= 134; n += 3)
             convert(n, -1, clamp(n), clamp(n));
 
         // single bubble where the next detector fires early
