@@ -4,7 +4,7 @@ CORNER ?= tt
 LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
 COSIM := build/logic/kawfold_cosim.vvp
 
-.PHONY: all converter static folder_ac refgen_loop logic logic-test logic-lint pytest signoff test clean
+.PHONY: all converter sine static folder_ac refgen_loop logic logic-test logic-lint pytest signoff test clean
 
 all: converter
 
@@ -30,6 +30,10 @@ logic-lint:
 converter: $(COSIM)
 	$(SIGNOFF) sim signoff/kawfold.toml converter --corner $(CORNER)
 	cat build/signoff/kawfold.sim.converter/spec/converter/$(CORNER)/post.log
+
+sine: $(COSIM)
+	$(SIGNOFF) sim signoff/kawfold.toml sine --corner $(CORNER) -j 1
+	tail -4 build/signoff/kawfold.sim.sine/spec/sine/$(CORNER)/post.log
 
 static: $(COSIM)
 	$(SIGNOFF) sim signoff/kawfold.toml static --corner $(CORNER)

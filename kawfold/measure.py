@@ -84,6 +84,17 @@ def code_errors(codes, vd):
     return int(np.count_nonzero(np.abs(np.asarray(codes) - ideal_codes(vd)) > 1))
 
 
+def overrange_errors(codes, vd):
+    """Which samples read a wrong code: from 1 LSB beyond either end of the range only 0 or 63 is right,
+    and inside that a code more than 1 LSB from the ideal one is wrong."""
+    codes, vd = np.asarray(codes), np.asarray(vd, dtype=float)
+    if codes.shape != vd.shape or not len(vd) or not np.all(np.isfinite(vd)):
+        raise MeasurementError("codes and inputs do not pair up")
+    ideal = ideal_codes(vd)
+    beyond = np.abs(vd) >= (CODES // 2 + 1) * LSB
+    return np.where(beyond, codes != ideal, np.abs(codes - ideal) > 1)
+
+
 def missing_codes(codes):
     return sorted(set(range(CODES)) - set(int(code) for code in codes))
 

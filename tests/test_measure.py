@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from kawfold import converter, static
-from kawfold.measure import (LSB, MeasurementError, capture_margins, code_errors, dnl, ideal_codes, missing_codes, read_table,
+from kawfold.measure import (LSB, MeasurementError, capture_margins, code_errors, dnl, ideal_codes, missing_codes,
+                             overrange_errors, read_table,
                              worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -86,24 +87,32 @@ def test_worst_refuses_nan():
         worst([])
 
 
-@pytest.mark.parametrize("name, reason", [("wrdata_truncated.txt", "has 4 values"), ("wrdata_garbled.txt", "not numeric"),
+@pytest.mark.parametrize("name, reason", [("wrdata_truncated.txt", "has 7 values"), ("wrdata_garbled.txt", "not numeric"),
                                           ("wrdata_no_caldone.txt", "no column caldone"), ("no_such_file.txt", "No such file")])
 def test_bad_simulator_output_fails(name, reason):
     with pytest.raises(MeasurementError, match=reason):
         read_table(CASES / name, converter.COLUMNS)
 
 
-def synthetic_run(shift=0.0, cal_done=0.5e-6):
+# the converter deck's input against microseconds since cal_done, in LSB
+PROFILE = ([0, 0.03, 1.31, 1.389375, 1.709375, 1.869375], [-32.25, -32.25, 32.25, 64, -64, 0])
+
+
+def synthetic_run(shift=0.0, cal_done=0.31e-6, wrap=False, invalid=0):
     """An ideal converter's waveforms, sampled every 0.1 ns, with its codes out LATENCY cycles late."""
-    time = np.arange(0, 2.0e-6, 0.1e-9)
-    start, period = converter.RAMP_START, converter.PERIOD
-    lsb_per_second = 64.5 * LSB / (128 * period)
-    vd = np.clip(-32.25 * LSB + (time - start) * lsb_per_second, -32.25 * LSB, 32.25 * LSB)
+    time = np.arange(0, 2.3e-6, 0.1e-9)
+    period = converter.PERIOD
+    vd = np.interp(np.maximum(time - cal_done, 0) * 1e6, *PROFILE) * LSB
     clk = np.where(((time - period / 2) % period) < period / 2, 1.8, 0.0)
     sampled = np.floor((time - period / 2) / period) * period + period / 2 - converter.LATENCY * period
-    codes = np.clip(ideal_codes(np.interp(sampled, time, vd) + shift), 0, 63)
-    table = {"time": time, "vd": vd, "clock": clk, "caldone": np.where(time > cal_done, 1.8, 0.0)}
-    table["valid"] = table["caldone"]
+    vd_sampled = np.interp(sampled, time, vd) + shift
+    codes = ideal_codes(vd_sampled)
+    if wrap:
+        # what a converter with no over-range comparators reads beyond 40 LSB
+        codes = np.where(np.abs(vd_sampled) > 40 * LSB, 20, codes)
+    valid = (time > cal_done) & (sampled > cal_done + converter.RAMP_DELAY + invalid * period)
+    table = {"time": time, "vd": vd, "clock": clk, "caldone": np.where(time > cal_done, 1.8, 0.0),
+             "valid": np.where(valid, 1.8, 0.0), "calfault": np.zeros_like(time)}
     table |= {f"code{bit}": np.where((codes >> bit) & 1, 1.8, 0.0) for bit in range(6)}
     # one detector toggles 0.7 ns after every rising edge, the others hold
     toggles = np.floor((time - period / 2 - 0.7e-9) / period) % 2
@@ -116,8 +125,12 @@ def test_synthetic_run_is_clean():
     figures = converter.analyse(synthetic_run(), 1.8)
     assert figures["code_errors"] == 0
     assert figures["missing_codes"] == 0
-    assert figures["cal_time_ns"] == pytest.approx(450, abs=0.2)
+    assert figures["overrange_errors"] == 0
+    assert figures["cal_fault"] == 0
+    assert figures["cal_time_ns"] == pytest.approx(260, abs=0.2)
     assert len(figures["codes"]) == 128
+    assert len(figures["overrange_codes"]) == converter.OVERRANGE_SAMPLES
+    assert figures["overrange_vd"].max() > 60 * LSB and figures["overrange_vd"].min() < -60 * LSB
 
 
 def test_synthetic_capture_margins():
@@ -129,11 +142,45 @@ def test_synthetic_capture_margins():
 def test_shifted_codes_are_errors():
     figures = converter.analyse(synthetic_run(shift=2.5 * LSB), 1.8)
     assert figures["code_errors"] > 100
+    assert figures["overrange_errors"] > 10
 
 
-def test_late_calibration_is_an_error():
-    figures = converter.analyse(synthetic_run(cal_done=0.7e-6), 1.8)
-    assert figures["code_errors"] == 7 + 1
+def test_invalid_samples_are_errors():
+    figures = converter.analyse(synthetic_run(invalid=7), 1.8)
+    assert figures["code_errors"] == 7
+
+
+def test_wrapped_codes_beyond_the_range_are_caught():
+    figures = converter.analyse(synthetic_run(wrap=True), 1.8)
+    assert figures["code_errors"] == 0
+    assert 20 < figures["overrange_errors"] < converter.OVERRANGE_SAMPLES
+
+
+def test_cal_fault_is_read():
+    table = synthetic_run()
+    table["calfault"] = np.where(table["time"] > 0.32e-6, 1.8, 0.0)
+    assert converter.analyse(table, 1.8)["cal_fault"] == 1
+
+
+def test_run_that_ends_early_fails():
+    table = {name: values[:18000] for name, values in synthetic_run().items()}
+    with pytest.raises(MeasurementError):
+        converter.analyse(table, 1.8)
+
+
+def test_run_with_no_calibration_fails():
+    table = synthetic_run()
+    table["caldone"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasurementError, match="cal_done"):
+        converter.analyse(table, 1.8)
+
+
+@pytest.mark.parametrize("codes, vd, wrong", [([0, 0, 63, 63], [-64, -33, 33, 64], [0, 0, 0, 0]),
+                                              ([1, 0, 62, 63], [-64, -32.5, 33, 32.5], [1, 0, 1, 0]),
+                                              ([63, 0], [-40, 40], [1, 1])])
+def test_overrange_errors(codes, vd, wrong):
+    assert list(overrange_errors(np.array(codes), np.array(vd) * LSB)) == [bool(w) for w in wrong]
+    assert list(overrange_errors(np.array(codes[::-1]), np.array(vd[::-1]) * LSB)) == [bool(w) for w in wrong[::-1]]
 
 
 def clock_and_change(delay, period=10e-9):
