@@ -4,7 +4,7 @@ CORNER ?= tt
 LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
 COSIM := build/logic/kawfold_cosim.vvp
 
-.PHONY: all converter sine static folder_ac refgen_loop logic logic-test logic-lint pytest signoff test clean
+.PHONY: all converter sine static folder_ac refgen_loop crossings logic logic-test logic-lint pytest signoff test clean
 
 all: converter
 
@@ -40,6 +40,17 @@ static: $(COSIM)
 
 folder_ac refgen_loop:
 	$(SIGNOFF) sim signoff/kawfold.toml $@ --corner $(CORNER)
+
+# each block's shortest bench where the specification's ranges cross, outside CI
+CROSSING_BENCHES ?= folder_ac refgen_loop
+CROSSING_CORNERS ?= ff_hot_low_supply ss_cold_low_rc ss_hot_low_rc ff_hot_high_rc
+
+crossings: $(COSIM)
+	set -e; for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner; \
+	  done; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -78,3 +78,9 @@ A stopped transient and linearize
 CI run time
    The first landing's CI took 6373 s and failed, against 838 s in a clean clone on 8 cores. The CI machine is described as having two cores, so its run time follows the sum of the bench runs (about 99 CPU-minutes then, 77 of them in the 32 static runs). Which row failed could not be read from the part of the CI log that was kept; the time reversal above is the one error found here that voids a run. The static trim deck now runs about 0.8 us instead of 1.87 us: a 16-cycle pre-trim ramp of 1.25 mV steps, reset released at 0.21 us, and a 24-cycle residual ramp of 0.29 mV steps that starts 30 ns after cal_done, with the run stopped at its end. Every run sets chgtol=1e-13, which cuts the time steps of a detector run by about 40 %. On two samples at tt, every residual moved by 0.2 mV or less against the default tolerance, and at chgtol=1e-12 two detectors froze at other codes, so the looser value was not taken. The converter's steps are held at 0.3 ns, not 0.1 ns, which cuts its time points by about a third. In a clean clone pinned to two cores, ``.ci/run`` took 3011 s before these changes and 1131 s after them.
 
+
+Newton iterations on idle nodes
+   A converter run at tt took about 22 Newton iterations a time point, and a fifth of its time points were rejected. Loosening the relative tolerance to 2e-3 cut the time by three but moved the capture setup margin by 0.5 ns. Loosening the absolute current tolerance to 100 pA and the voltage tolerance to 10 uV instead, with the relative tolerance kept at 1e-3, cut the converter's analysis time at tt from 1565 s (the CI run on 8 busy cores) and 865 s (a 0.46 us part of the run, alone) to 449 s and 219 s, with every code, the calibration time and the power unchanged and the capture setup margin within 15 ps. The smallest current that a block relies on is the detector's 2 uA latch bias, so 100 pA is far below what any node needs. Every run now sets these tolerances.
+
+A converter run stopped by the bench time-out
+   The converter's 128-sample ramp and its ramp to twice full scale take about 2.2 us after reset. At the old tolerances a run at tt or ss_cold took about 26 minutes on a busy 8-core machine, and CI on two slower cores failed with SIGNOFF FAIL, most likely when signoff stopped a converter run at its 30-minute limit, since the same commit on 8 cores here ended in SIGNOFF OPEN. The tolerances above bring the run to about 8 minutes.
