@@ -1,10 +1,9 @@
-Kawfold folder and ring bandwidth at zero crossings near both ends and the middle
+Kawfold folder and ring bandwidth and delay at zero crossings of every interpolation position and both ends
 .include ../cells/folder.sp
 .include ../cells/core.sp
 .include ../cells/coarse.sp
 .include ../cells/fine.sp
 
-* S0 crosses zero at transitions 2 and 34, S12 at 62
 .param vcm=1.0
 
 * platform
@@ -33,67 +32,223 @@ xcoarse0 VDD VSS P16 N8 NB C0P C0N coarse
 xcoarse1 VDD VSS P12 N12 NB C1P C1N coarse
 xcoarse2 VDD VSS P8 N16 NB C2P C2N coarse
 
-* detectors at rest, trims balanced
+* detectors at rest, trims balanced at code 8
+* the trims are tied to their own nodes, since ngspice misreads this call of over 99 nodes with {vdd} in it
+vtrimhi TRIMHI 0 {vdd}
+vtrimlo TRIMLO 0 0
 xfine VDD VSS S0P S0N S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N
 + S8P S8N S9P S9N S10P S10N S11P S11N S12P S12N S13P S13N S14P S14N S15P S15N
 + VCMD VSS VSS
-+ VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD
-+ VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD
-+ VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD
-+ VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD VSS VSS VSS VDD
++ TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI
++ TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI
++ TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI
++ TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI TRIMLO TRIMLO TRIMLO TRIMHI
 + NB
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 fine
-xcomparator0 VDD VSS C0P C0N VCMD VSS VSS VSS VSS VSS VDD NB COARSE0 detector
-xcomparator1 VDD VSS C1P C1N VCMD VSS VSS VSS VSS VSS VDD NB COARSE1 detector
-xcomparator2 VDD VSS C2P C2N VCMD VSS VSS VSS VSS VSS VDD NB COARSE2 detector
+xcomparator0 VDD VSS C0P C0N VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB COARSE0 detector
+xcomparator1 VDD VSS C1P C1N VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB COARSE1 detector
+xcomparator2 VDD VSS C2P C2N VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB COARSE2 detector
 
 .control
 set num_threads=1
-save v(S0P) v(S0N) v(S12P) v(S12N)
+save v(S0P) v(S0N) v(S1P) v(S1N) v(S2P) v(S2N) v(S3P) v(S3N) v(S12P) v(S12N)
 
 * transition 2, far down both strings
-alter vsp dc = 0.8125
-alter vsn dc = 1.1875
-op
-let s_dc = 1e3 * (v(S0P) - v(S0N))
-echo "s_dc_mv = $&s_dc"
+* two Newton steps on the fold's low-frequency slope put the input on the crossing
+let vd = -0.375
+repeat 3
+  let vp = 1.0 + vd/2
+  let vn = 1.0 - vd/2
+  alter vsp dc = $&vp
+  alter vsn dc = $&vn
+  op
+  let fold = v(S0P) - v(S0N)
+  ac lin 1 100k 100k
+  let slope = real(v(S0P) - v(S0N))
+  let vd = vd - fold[0] / slope[0]
+end
+let offset_mv = 1e3 * fold[0]
+let level_lsb = vd / 0.0125 + 32
+echo "transition = 2"
+echo "level_lsb = $&level_lsb"
+echo "crossing_offset_mv = $&offset_mv"
 ac dec 40 100k 10g
-let gain = mag(v(S0P) - v(S0N))
+let fold = v(S0P) - v(S0N)
+let gain = mag(fold)
+let lag = -cph(fold) / (2 * pi * real(frequency))
 meas ac gain_low find gain at=100k
+meas ac delay find lag at=10meg
 let corner = gain_low/sqrt(2)
 meas ac f3db when gain=corner fall=1
 let bw = f3db/1e6
+let delay_ns = delay*1e9
 echo "slope_vv = $&gain_low"
 echo "bw_mhz = $&bw"
+echo "delay_ns = $&delay_ns"
 
-* transition 34, taps next to the inputs
-alter vsp dc = 1.0125
-alter vsn dc = 0.9875
-op
-let s_dc = 1e3 * (v(S0P) - v(S0N))
-echo "s_dc_mv = $&s_dc"
+* transition 34, a folder output next to the inputs
+* two Newton steps on the fold's low-frequency slope put the input on the crossing
+let vd = 0.025
+repeat 3
+  let vp = 1.0 + vd/2
+  let vn = 1.0 - vd/2
+  alter vsp dc = $&vp
+  alter vsn dc = $&vn
+  op
+  let fold = v(S0P) - v(S0N)
+  ac lin 1 100k 100k
+  let slope = real(v(S0P) - v(S0N))
+  let vd = vd - fold[0] / slope[0]
+end
+let offset_mv = 1e3 * fold[0]
+let level_lsb = vd / 0.0125 + 32
+echo "transition = 34"
+echo "level_lsb = $&level_lsb"
+echo "crossing_offset_mv = $&offset_mv"
 ac dec 40 100k 10g
-let gain = mag(v(S0P) - v(S0N))
+let fold = v(S0P) - v(S0N)
+let gain = mag(fold)
+let lag = -cph(fold) / (2 * pi * real(frequency))
 meas ac gain_low find gain at=100k
+meas ac delay find lag at=10meg
 let corner = gain_low/sqrt(2)
 meas ac f3db when gain=corner fall=1
 let bw = f3db/1e6
+let delay_ns = delay*1e9
 echo "slope_vv = $&gain_low"
 echo "bw_mhz = $&bw"
+echo "delay_ns = $&delay_ns"
+
+* transition 35, a quarter of the way along the ring
+* two Newton steps on the fold's low-frequency slope put the input on the crossing
+let vd = 0.0375
+repeat 3
+  let vp = 1.0 + vd/2
+  let vn = 1.0 - vd/2
+  alter vsp dc = $&vp
+  alter vsn dc = $&vn
+  op
+  let fold = v(S1P) - v(S1N)
+  ac lin 1 100k 100k
+  let slope = real(v(S1P) - v(S1N))
+  let vd = vd - fold[0] / slope[0]
+end
+let offset_mv = 1e3 * fold[0]
+let level_lsb = vd / 0.0125 + 32
+echo "transition = 35"
+echo "level_lsb = $&level_lsb"
+echo "crossing_offset_mv = $&offset_mv"
+ac dec 40 100k 10g
+let fold = v(S1P) - v(S1N)
+let gain = mag(fold)
+let lag = -cph(fold) / (2 * pi * real(frequency))
+meas ac gain_low find gain at=100k
+meas ac delay find lag at=10meg
+let corner = gain_low/sqrt(2)
+meas ac f3db when gain=corner fall=1
+let bw = f3db/1e6
+let delay_ns = delay*1e9
+echo "slope_vv = $&gain_low"
+echo "bw_mhz = $&bw"
+echo "delay_ns = $&delay_ns"
+
+* transition 36, halfway along the ring
+* two Newton steps on the fold's low-frequency slope put the input on the crossing
+let vd = 0.05
+repeat 3
+  let vp = 1.0 + vd/2
+  let vn = 1.0 - vd/2
+  alter vsp dc = $&vp
+  alter vsn dc = $&vn
+  op
+  let fold = v(S2P) - v(S2N)
+  ac lin 1 100k 100k
+  let slope = real(v(S2P) - v(S2N))
+  let vd = vd - fold[0] / slope[0]
+end
+let offset_mv = 1e3 * fold[0]
+let level_lsb = vd / 0.0125 + 32
+echo "transition = 36"
+echo "level_lsb = $&level_lsb"
+echo "crossing_offset_mv = $&offset_mv"
+ac dec 40 100k 10g
+let fold = v(S2P) - v(S2N)
+let gain = mag(fold)
+let lag = -cph(fold) / (2 * pi * real(frequency))
+meas ac gain_low find gain at=100k
+meas ac delay find lag at=10meg
+let corner = gain_low/sqrt(2)
+meas ac f3db when gain=corner fall=1
+let bw = f3db/1e6
+let delay_ns = delay*1e9
+echo "slope_vv = $&gain_low"
+echo "bw_mhz = $&bw"
+echo "delay_ns = $&delay_ns"
+
+* transition 37, three quarters of the way along the ring
+* two Newton steps on the fold's low-frequency slope put the input on the crossing
+let vd = 0.0625
+repeat 3
+  let vp = 1.0 + vd/2
+  let vn = 1.0 - vd/2
+  alter vsp dc = $&vp
+  alter vsn dc = $&vn
+  op
+  let fold = v(S3P) - v(S3N)
+  ac lin 1 100k 100k
+  let slope = real(v(S3P) - v(S3N))
+  let vd = vd - fold[0] / slope[0]
+end
+let offset_mv = 1e3 * fold[0]
+let level_lsb = vd / 0.0125 + 32
+echo "transition = 37"
+echo "level_lsb = $&level_lsb"
+echo "crossing_offset_mv = $&offset_mv"
+ac dec 40 100k 10g
+let fold = v(S3P) - v(S3N)
+let gain = mag(fold)
+let lag = -cph(fold) / (2 * pi * real(frequency))
+meas ac gain_low find gain at=100k
+meas ac delay find lag at=10meg
+let corner = gain_low/sqrt(2)
+meas ac f3db when gain=corner fall=1
+let bw = f3db/1e6
+let delay_ns = delay*1e9
+echo "slope_vv = $&gain_low"
+echo "bw_mhz = $&bw"
+echo "delay_ns = $&delay_ns"
 
 * transition 62, far up both strings
-alter vsp dc = 1.1875
-alter vsn dc = 0.8125
-op
-let s_dc = 1e3 * (v(S12P) - v(S12N))
-echo "s_dc_mv = $&s_dc"
+* two Newton steps on the fold's low-frequency slope put the input on the crossing
+let vd = 0.375
+repeat 3
+  let vp = 1.0 + vd/2
+  let vn = 1.0 - vd/2
+  alter vsp dc = $&vp
+  alter vsn dc = $&vn
+  op
+  let fold = v(S12P) - v(S12N)
+  ac lin 1 100k 100k
+  let slope = real(v(S12P) - v(S12N))
+  let vd = vd - fold[0] / slope[0]
+end
+let offset_mv = 1e3 * fold[0]
+let level_lsb = vd / 0.0125 + 32
+echo "transition = 62"
+echo "level_lsb = $&level_lsb"
+echo "crossing_offset_mv = $&offset_mv"
 ac dec 40 100k 10g
-let gain = mag(v(S12P) - v(S12N))
+let fold = v(S12P) - v(S12N)
+let gain = mag(fold)
+let lag = -cph(fold) / (2 * pi * real(frequency))
 meas ac gain_low find gain at=100k
+meas ac delay find lag at=10meg
 let corner = gain_low/sqrt(2)
 meas ac f3db when gain=corner fall=1
 let bw = f3db/1e6
+let delay_ns = delay*1e9
 echo "slope_vv = $&gain_low"
 echo "bw_mhz = $&bw"
+echo "delay_ns = $&delay_ns"
 .endc
 .end

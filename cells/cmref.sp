@@ -1,19 +1,23 @@
 .subckt cmref VDD VSS NB VCMD
-* fourteen folder half loads at 15 uA drop the same as one folder load at its mean of 3.5 tails
-xr1 VDD C1 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr2 C1 C2 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr3 C2 C3 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr4 C3 C4 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr5 C4 C5 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr6 C5 C6 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr7 C6 C7 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr8 C7 C8 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr9 C8 C9 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr10 C9 C10 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr11 C10 C11 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr12 C11 C12 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr13 C12 C13 VSS sky130_fd_pr__res_high_po w=2 l=10
-xr14 C13 VCMD VSS sky130_fd_pr__res_high_po w=2 l=10
-xsink VCMD NB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* half a folder load carrying half of one folder side: 3.5 tails less 4 bleed units
+xr1 VDD C1 VSS sky130_fd_pr__res_high_po w=2.85 l=24
+xr2 C1 C2 VSS sky130_fd_pr__res_high_po w=2.85 l=24
+xr3 C2 C3 VSS sky130_fd_pr__res_high_po w=2.85 l=24
+xr4 C3 VCMD VSS sky130_fd_pr__res_high_po w=2.85 l=24
+xsink1 VCMD NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=8 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xsink2 VCMD NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=8 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xsink3 VCMD NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=8 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xsink4 VCMD NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=8 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xsink5 VCMD NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=8 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xsink6 VCMD NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=8 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xsink7 VCMD NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=8 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xbleed1 VCMD PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbleed2 VCMD PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbleed3 VCMD PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbleed4 VCMD PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* own bleed bias, as in the core
+xbleedsink PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=8 ad=3.92 as=3.92 pd=28.58 ps=28.58
+xbleeddiode PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdecouple VCMD VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends

@@ -3,6 +3,7 @@
 xpg OUTN PG TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xng OUTP NG TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* tail, 30 uA
-xtail TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tail, 40 uA
+* long, so that its current does not follow the tail node, which rises with the far stages' gates
+xtail TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=8 ad=7.83 as=7.83 pd=54.58 ps=54.58
 .ends
