@@ -54,28 +54,34 @@ set num_threads=1
 save v(S0P) v(S0N) v(S1P) v(S1N) v(S2P) v(S2N) v(S3P) v(S3N) v(S12P) v(S12N)
 
 * transition 2, far down both strings
-* two Newton steps on the fold's low-frequency slope put the input on the crossing
-let vd = -0.375
+* Newton steps on the fold's low-frequency slope put the input on the crossing
+set vd = -0.375
 repeat 3
-  let vp = 1.0 + vd/2
-  let vn = 1.0 - vd/2
+  let vp = 1.0 + $vd/2
+  let vn = 1.0 - $vd/2
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   op
   let fold = v(S0P) - v(S0N)
+  set fold = $&fold
   ac lin 1 100k 100k
-  let slope = real(v(S0P) - v(S0N))
-  let vd = vd - fold[0] / slope[0]
+  let next = $vd - $fold / real(v(S0P) - v(S0N))
+  set vd = $&next
 end
-let offset_mv = 1e3 * fold[0]
-let level_lsb = vd / 0.0125 + 32
-echo "transition = 2"
+let vp = 1.0 + $vd/2
+let vn = 1.0 - $vd/2
+alter vsp dc = $&vp
+alter vsn dc = $&vn
+op
+let offset_mv = 1e3 * (v(S0P) - v(S0N))
+let level_lsb = $vd / 0.0125 + 32
+echo "transition 2"
 echo "level_lsb = $&level_lsb"
-echo "crossing_offset_mv = $&offset_mv"
+echo "offset_mv = $&offset_mv"
 ac dec 40 100k 10g
 let fold = v(S0P) - v(S0N)
 let gain = mag(fold)
-let lag = -cph(fold) / (2 * pi * real(frequency))
+let lag = (cph(fold[0]) - cph(fold)) / (2 * pi * real(frequency))
 meas ac gain_low find gain at=100k
 meas ac delay find lag at=10meg
 let corner = gain_low/sqrt(2)
@@ -87,28 +93,34 @@ echo "bw_mhz = $&bw"
 echo "delay_ns = $&delay_ns"
 
 * transition 34, a folder output next to the inputs
-* two Newton steps on the fold's low-frequency slope put the input on the crossing
-let vd = 0.025
+* Newton steps on the fold's low-frequency slope put the input on the crossing
+set vd = 0.025
 repeat 3
-  let vp = 1.0 + vd/2
-  let vn = 1.0 - vd/2
+  let vp = 1.0 + $vd/2
+  let vn = 1.0 - $vd/2
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   op
   let fold = v(S0P) - v(S0N)
+  set fold = $&fold
   ac lin 1 100k 100k
-  let slope = real(v(S0P) - v(S0N))
-  let vd = vd - fold[0] / slope[0]
+  let next = $vd - $fold / real(v(S0P) - v(S0N))
+  set vd = $&next
 end
-let offset_mv = 1e3 * fold[0]
-let level_lsb = vd / 0.0125 + 32
-echo "transition = 34"
+let vp = 1.0 + $vd/2
+let vn = 1.0 - $vd/2
+alter vsp dc = $&vp
+alter vsn dc = $&vn
+op
+let offset_mv = 1e3 * (v(S0P) - v(S0N))
+let level_lsb = $vd / 0.0125 + 32
+echo "transition 34"
 echo "level_lsb = $&level_lsb"
-echo "crossing_offset_mv = $&offset_mv"
+echo "offset_mv = $&offset_mv"
 ac dec 40 100k 10g
 let fold = v(S0P) - v(S0N)
 let gain = mag(fold)
-let lag = -cph(fold) / (2 * pi * real(frequency))
+let lag = (cph(fold[0]) - cph(fold)) / (2 * pi * real(frequency))
 meas ac gain_low find gain at=100k
 meas ac delay find lag at=10meg
 let corner = gain_low/sqrt(2)
@@ -120,28 +132,34 @@ echo "bw_mhz = $&bw"
 echo "delay_ns = $&delay_ns"
 
 * transition 35, a quarter of the way along the ring
-* two Newton steps on the fold's low-frequency slope put the input on the crossing
-let vd = 0.0375
+* Newton steps on the fold's low-frequency slope put the input on the crossing
+set vd = 0.0375
 repeat 3
-  let vp = 1.0 + vd/2
-  let vn = 1.0 - vd/2
+  let vp = 1.0 + $vd/2
+  let vn = 1.0 - $vd/2
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   op
   let fold = v(S1P) - v(S1N)
+  set fold = $&fold
   ac lin 1 100k 100k
-  let slope = real(v(S1P) - v(S1N))
-  let vd = vd - fold[0] / slope[0]
+  let next = $vd - $fold / real(v(S1P) - v(S1N))
+  set vd = $&next
 end
-let offset_mv = 1e3 * fold[0]
-let level_lsb = vd / 0.0125 + 32
-echo "transition = 35"
+let vp = 1.0 + $vd/2
+let vn = 1.0 - $vd/2
+alter vsp dc = $&vp
+alter vsn dc = $&vn
+op
+let offset_mv = 1e3 * (v(S1P) - v(S1N))
+let level_lsb = $vd / 0.0125 + 32
+echo "transition 35"
 echo "level_lsb = $&level_lsb"
-echo "crossing_offset_mv = $&offset_mv"
+echo "offset_mv = $&offset_mv"
 ac dec 40 100k 10g
 let fold = v(S1P) - v(S1N)
 let gain = mag(fold)
-let lag = -cph(fold) / (2 * pi * real(frequency))
+let lag = (cph(fold[0]) - cph(fold)) / (2 * pi * real(frequency))
 meas ac gain_low find gain at=100k
 meas ac delay find lag at=10meg
 let corner = gain_low/sqrt(2)
@@ -153,28 +171,34 @@ echo "bw_mhz = $&bw"
 echo "delay_ns = $&delay_ns"
 
 * transition 36, halfway along the ring
-* two Newton steps on the fold's low-frequency slope put the input on the crossing
-let vd = 0.05
+* Newton steps on the fold's low-frequency slope put the input on the crossing
+set vd = 0.05
 repeat 3
-  let vp = 1.0 + vd/2
-  let vn = 1.0 - vd/2
+  let vp = 1.0 + $vd/2
+  let vn = 1.0 - $vd/2
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   op
   let fold = v(S2P) - v(S2N)
+  set fold = $&fold
   ac lin 1 100k 100k
-  let slope = real(v(S2P) - v(S2N))
-  let vd = vd - fold[0] / slope[0]
+  let next = $vd - $fold / real(v(S2P) - v(S2N))
+  set vd = $&next
 end
-let offset_mv = 1e3 * fold[0]
-let level_lsb = vd / 0.0125 + 32
-echo "transition = 36"
+let vp = 1.0 + $vd/2
+let vn = 1.0 - $vd/2
+alter vsp dc = $&vp
+alter vsn dc = $&vn
+op
+let offset_mv = 1e3 * (v(S2P) - v(S2N))
+let level_lsb = $vd / 0.0125 + 32
+echo "transition 36"
 echo "level_lsb = $&level_lsb"
-echo "crossing_offset_mv = $&offset_mv"
+echo "offset_mv = $&offset_mv"
 ac dec 40 100k 10g
 let fold = v(S2P) - v(S2N)
 let gain = mag(fold)
-let lag = -cph(fold) / (2 * pi * real(frequency))
+let lag = (cph(fold[0]) - cph(fold)) / (2 * pi * real(frequency))
 meas ac gain_low find gain at=100k
 meas ac delay find lag at=10meg
 let corner = gain_low/sqrt(2)
@@ -186,28 +210,34 @@ echo "bw_mhz = $&bw"
 echo "delay_ns = $&delay_ns"
 
 * transition 37, three quarters of the way along the ring
-* two Newton steps on the fold's low-frequency slope put the input on the crossing
-let vd = 0.0625
+* Newton steps on the fold's low-frequency slope put the input on the crossing
+set vd = 0.0625
 repeat 3
-  let vp = 1.0 + vd/2
-  let vn = 1.0 - vd/2
+  let vp = 1.0 + $vd/2
+  let vn = 1.0 - $vd/2
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   op
   let fold = v(S3P) - v(S3N)
+  set fold = $&fold
   ac lin 1 100k 100k
-  let slope = real(v(S3P) - v(S3N))
-  let vd = vd - fold[0] / slope[0]
+  let next = $vd - $fold / real(v(S3P) - v(S3N))
+  set vd = $&next
 end
-let offset_mv = 1e3 * fold[0]
-let level_lsb = vd / 0.0125 + 32
-echo "transition = 37"
+let vp = 1.0 + $vd/2
+let vn = 1.0 - $vd/2
+alter vsp dc = $&vp
+alter vsn dc = $&vn
+op
+let offset_mv = 1e3 * (v(S3P) - v(S3N))
+let level_lsb = $vd / 0.0125 + 32
+echo "transition 37"
 echo "level_lsb = $&level_lsb"
-echo "crossing_offset_mv = $&offset_mv"
+echo "offset_mv = $&offset_mv"
 ac dec 40 100k 10g
 let fold = v(S3P) - v(S3N)
 let gain = mag(fold)
-let lag = -cph(fold) / (2 * pi * real(frequency))
+let lag = (cph(fold[0]) - cph(fold)) / (2 * pi * real(frequency))
 meas ac gain_low find gain at=100k
 meas ac delay find lag at=10meg
 let corner = gain_low/sqrt(2)
@@ -219,28 +249,34 @@ echo "bw_mhz = $&bw"
 echo "delay_ns = $&delay_ns"
 
 * transition 62, far up both strings
-* two Newton steps on the fold's low-frequency slope put the input on the crossing
-let vd = 0.375
+* Newton steps on the fold's low-frequency slope put the input on the crossing
+set vd = 0.375
 repeat 3
-  let vp = 1.0 + vd/2
-  let vn = 1.0 - vd/2
+  let vp = 1.0 + $vd/2
+  let vn = 1.0 - $vd/2
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   op
   let fold = v(S12P) - v(S12N)
+  set fold = $&fold
   ac lin 1 100k 100k
-  let slope = real(v(S12P) - v(S12N))
-  let vd = vd - fold[0] / slope[0]
+  let next = $vd - $fold / real(v(S12P) - v(S12N))
+  set vd = $&next
 end
-let offset_mv = 1e3 * fold[0]
-let level_lsb = vd / 0.0125 + 32
-echo "transition = 62"
+let vp = 1.0 + $vd/2
+let vn = 1.0 - $vd/2
+alter vsp dc = $&vp
+alter vsn dc = $&vn
+op
+let offset_mv = 1e3 * (v(S12P) - v(S12N))
+let level_lsb = $vd / 0.0125 + 32
+echo "transition 62"
 echo "level_lsb = $&level_lsb"
-echo "crossing_offset_mv = $&offset_mv"
+echo "offset_mv = $&offset_mv"
 ac dec 40 100k 10g
 let fold = v(S12P) - v(S12N)
 let gain = mag(fold)
-let lag = -cph(fold) / (2 * pi * real(frequency))
+let lag = (cph(fold[0]) - cph(fold)) / (2 * pi * real(frequency))
 meas ac gain_low find gain at=100k
 meas ac delay find lag at=10meg
 let corner = gain_low/sqrt(2)
