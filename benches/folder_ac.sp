@@ -31,6 +31,8 @@ xcore VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 
 xcoarse0 VDD VSS P16 N8 NB C0P C0N coarse
 xcoarse1 VDD VSS P12 N12 NB C1P C1N coarse
 xcoarse2 VDD VSS P8 N16 NB C2P C2N coarse
+xrangelow VDD VSS P21 N4 NB R0P R0N coarse
+xrangehigh VDD VSS P4 N21 NB R1P R1N coarse
 
 * detectors at rest, trims balanced at code 8
 * the trims are tied to their own nodes, since ngspice misreads this call of over 99 nodes with {vdd} in it
@@ -48,6 +50,8 @@ xfine VDD VSS S0P S0N S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N
 xcomparator0 VDD VSS C0P C0N VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB COARSE0 detector
 xcomparator1 VDD VSS C1P C1N VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB COARSE1 detector
 xcomparator2 VDD VSS C2P C2N VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB COARSE2 detector
+xunder VDD VSS R0N R0P VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB UNDER detector
+xover VDD VSS R1P R1N VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB OVER detector
 
 .control
 set num_threads=1

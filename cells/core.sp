@@ -1,10 +1,21 @@
 .subckt core VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB S0P S0N S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N S8P S8N S9P S9N S10P S10N S11P S11N S12P S12N S13P S13N S14P S14N S15P S15N VCMD
-xfolder0 VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB PB CG S0P S0N folder0
-xfolder1 VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB PB CG S4P S4N folder1
-xfolder2 VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB PB CG S8P S8N folder2
-xfolder3 VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB PB CG S12P S12N folder3
-xinterp VSS S0P S0N S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N S8P S8N S9P S9N S10P S10N S11P S11N S12P S12N S13P S13N S14P S14N S15P S15N interp
+xfolder0 VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB PB CG F0P F0N folder0
+xfolder1 VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB PB CG F1P F1N folder1
+xfolder2 VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB PB CG F2P F2N folder2
+xfolder3 VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB PB CG F3P F3N folder3
+xinterp VSS F0P F0N S1P S1N S2P S2N S3P S3N F1P F1N S5P S5N S6P S6N S7P S7N F2P F2N S9P S9N S10P S10N S11P S11N F3P F3N S13P S13N S14P S14N S15P S15N interp
 xcmref VDD VSS NB VCMD cmref
+
+* detector delay
+* the folder outputs lead the ring taps by about 0.1 ns, so their detectors see them through 3.7 kohm
+xdelay0p F0P S0P VSS sky130_fd_pr__res_high_po w=0.69 l=6.7
+xdelay0n F0N S0N VSS sky130_fd_pr__res_high_po w=0.69 l=6.7
+xdelay1p F1P S4P VSS sky130_fd_pr__res_high_po w=0.69 l=6.7
+xdelay1n F1N S4N VSS sky130_fd_pr__res_high_po w=0.69 l=6.7
+xdelay2p F2P S8P VSS sky130_fd_pr__res_high_po w=0.69 l=6.7
+xdelay2n F2N S8N VSS sky130_fd_pr__res_high_po w=0.69 l=6.7
+xdelay3p F3P S12P VSS sky130_fd_pr__res_high_po w=0.69 l=6.7
+xdelay3n F3N S12N VSS sky130_fd_pr__res_high_po w=0.69 l=6.7
 
 * bleed bias
 * half a tail into a diode of the bleed units, decoupled to VDD against the folders' kickback
@@ -73,14 +84,14 @@ cw_n23 N23 VSS 10f
 cw_n24 N24 VSS 10f
 cw_n25 N25 VSS 10f
 * folder outputs cross to the ring
-cw_s0p S0P VSS 10f
-cw_s0n S0N VSS 10f
-cw_s4p S4P VSS 10f
-cw_s4n S4N VSS 10f
-cw_s8p S8P VSS 10f
-cw_s8n S8N VSS 10f
-cw_s12p S12P VSS 10f
-cw_s12n S12N VSS 10f
+cw_f0p F0P VSS 10f
+cw_f0n F0N VSS 10f
+cw_f1p F1P VSS 10f
+cw_f1n F1N VSS 10f
+cw_f2p F2P VSS 10f
+cw_f2n F2N VSS 10f
+cw_f3p F3P VSS 10f
+cw_f3n F3N VSS 10f
 * ring taps to the detectors
 cw_s1p S1P VSS 5f
 cw_s1n S1N VSS 5f

@@ -97,8 +97,9 @@ xbleedn3 SUMN PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58
 xbleedn4 SUMN PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * centring
-xcentre P0 N25 SUMN SUMN NB VSS stage
-xmatch P0 N25 SUMP SUMP VSS VSS stage
+* on the far taps of the other ends than in F1, so that both strings carry the same gate loads
+xcentre P25 N0 SUMN SUMN NB VSS stage
+xmatch P25 N0 SUMP SUMP VSS VSS stage
 .ends
 
 .subckt folder3 VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 NB PB CG OUTP OUTN

@@ -25,32 +25,50 @@ xr23 T24 T23 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xr22 T23 T22 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xr21 T22 T21 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xr20 T21 T20 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr19 T20 T19 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr18 T19 T18 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr17 T18 T17 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr16 T17 T16 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr15 T16 T15 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr14 T15 T14 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr13 T14 T13 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr11 T12 T11 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr10 T11 T10 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr9 T10 T9 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr8 T9 T8 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr7 T8 T7 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr6 T7 T6 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xr5 T6 T5 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr19 T20 L19 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr18 L19 L18 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr17 L18 L17 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr16 L17 L16 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr15 L16 L15 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr14 L15 L14 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr13 L14 L13 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr11 L12 L11 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr10 L11 L10 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr9 L10 L9 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr8 L9 L8 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr7 L8 L7 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr6 L7 L6 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xr5 L6 T5 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xr4 T5 T4 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xr3 T4 T3 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xr2 T3 T2 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xr1 T2 T1 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 xr0 T1 T0 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 
+* tap delay equalisers
+* the taps near the input would lead the far ones by up to 1.2 ns through the gate loads along the
+* string, so each near tap drives its gates through the resistance that makes up its shortfall
+xdelay6 L6 T6 VSS sky130_fd_pr__res_high_po w=0.69 l=3.3
+xdelay7 L7 T7 VSS sky130_fd_pr__res_high_po w=0.69 l=9.2
+xdelay8 L8 T8 VSS sky130_fd_pr__res_high_po w=0.69 l=6.3
+xdelay9 L9 T9 VSS sky130_fd_pr__res_high_po w=0.69 l=15.5
+xdelay10 L10 T10 VSS sky130_fd_pr__res_high_po w=0.69 l=18.7
+xdelay11 L11 T11 VSS sky130_fd_pr__res_high_po w=0.69 l=22.8
+xdelay12 L12 T12 VSS sky130_fd_pr__res_high_po w=0.69 l=13.4
+xdelay13 L13 T13 VSS sky130_fd_pr__res_high_po w=0.69 l=26.1
+xdelay14 L14 T14 VSS sky130_fd_pr__res_high_po w=0.69 l=22.8
+xdelay15 L15 T15 VSS sky130_fd_pr__res_high_po w=0.69 l=18.7
+xdelay16 L16 T16 VSS sky130_fd_pr__res_high_po w=0.69 l=9.1
+xdelay17 L17 T17 VSS sky130_fd_pr__res_high_po w=0.69 l=11.6
+xdelay18 L18 T18 VSS sky130_fd_pr__res_high_po w=0.69 l=9.2
+xdelay19 L19 T19 VSS sky130_fd_pr__res_high_po w=0.69 l=3.3
+
 * middle segment split at the input
 * each half is two units in parallel, so both halves match the other segments
-xupper1 T13 IN VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xupper2 T13 IN VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xlower1 IN T12 VSS sky130_fd_pr__res_high_po w=5 l=1.28
-xlower2 IN T12 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xupper1 L13 IN VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xupper2 L13 IN VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xlower1 IN L12 VSS sky130_fd_pr__res_high_po w=5 l=1.28
+xlower2 IN L12 VSS sky130_fd_pr__res_high_po w=5 l=1.28
 
 * sink, four copies of the ns diode under cascodes
 xsink1 BOTTOM NS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
