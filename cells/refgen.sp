@@ -66,7 +66,7 @@ xncdecouple NC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * low; the weak copy of the source then lifts wake and the kick pulls pc down, until ns holds wake low
 xwakeload WAKE PS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwakesense WAKE NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkick PC WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick PC WAKE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 .subckt refsegment TOP BOTTOM VSS
