@@ -5,7 +5,7 @@ xsource1 TOP PS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 
 xsource2 TOP PS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 xsource3 TOP PS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 xsource4 TOP PS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
-* short and narrow, so the string end sees a quarter of the source's drain capacitance
+* short and narrow, so the string end sees an eighth of the sources' drain width
 xtopcascode1 T25 PC TOP VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xtopcascode2 T25 PC TOP VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xtopcascode3 T25 PC TOP VDD sky130_fd_pr__pfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -75,13 +75,14 @@ xsink1 BOTTOM NS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120
 xsink2 BOTTOM NS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xsink3 BOTTOM NS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xsink4 BOTTOM NS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* short and narrow for a small drain at the string end
+* short and narrow, so the string end sees a sixth of the sinks' drain width
 xbottomcascode1 T0 NC BOTTOM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbottomcascode2 T0 NC BOTTOM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbottomcascode3 T0 NC BOTTOM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbottomcascode4 T0 NC BOTTOM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bottom cascode bias
+* an eighth of a source through a diode of the cascode's density on 0.25 V of resistor
 xncsource NC PS VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xncdiode NC NC NCLOW VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xncshift NCLOW VSS VSS sky130_fd_pr__res_high_po w=0.69 l=110
