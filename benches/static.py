@@ -19,7 +19,6 @@ RELEASE = 0.21e-6
 SEARCH = 0.42e-6
 RESIDUAL = (30e-9, 24, 3.5e-3)
 SWEEP = [(0, -0.42), (50e-9, -0.42), (4.25e-6, 0.42), (4.3e-6, 0.42), (8.5e-6, -0.42)]
-STOP = RELEASE + SEARCH + RESIDUAL[0] + RESIDUAL[1] * PERIOD + 20e-9
 
 
 def ramp_points(start, cycles, span):
@@ -77,7 +76,7 @@ def sweep_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def trim_deck(folder, header, netlist, vdd):
+def trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=PRETRIM, residual=RESIDUAL, alters=(), saves=()):
     """Sixteen detectors, untrimmed and then trimmed by the logic, each on a slow ramp about VCMD."""
     cosim = (ROOT / "benches/cosim.inc").read_text().replace("$ROOT", str(ROOT))
     # ngspice lowers the case of sim_args, so the logic goes in by a link of a lower-case name
@@ -86,14 +85,15 @@ def trim_deck(folder, header, netlist, vdd):
     vvp.symlink_to(ROOT / "build/logic/kawfold_cosim.vvp")
     cosim = re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./cosim"', cosim)
 
-    halves = [(0, 0)] + ramp_points(*PRETRIM) + [(RELEASE - 20e-9, 0)]
+    halves = [(0, 0)] + (ramp_points(*pretrim) if pretrim else []) + [(release - 20e-9, 0)]
 
     # the residual ramp starts a fixed time after cal_done, from a clock of microseconds since then,
     # and the run stops at its end, so a short search shortens the run
-    delay, length, span = RESIDUAL[0] * 1e6, RESIDUAL[1] * PERIOD * 1e6, RESIDUAL[2]
-    residual = (f"(v(elapsed) < {delay - 0.01:.6g} ? 0 : (v(elapsed) < {delay:.6g} ? "
-                f"{-span:.6g} * (v(elapsed) - {delay - 0.01:.6g}) / 0.01 : "
-                f"{-span:.6g} + {2 * span:.6g} * (v(elapsed) - {delay:.6g}) / {length:.6g})) / 2")
+    delay, length, span = residual[0] * 1e6, residual[1] * PERIOD * 1e6, residual[2]
+    stop = release + SEARCH + residual[0] + residual[1] * PERIOD + 20e-9
+    ramp = (f"(v(elapsed) < {delay - 0.01:.6g} ? 0 : (v(elapsed) < {delay:.6g} ? "
+            f"{-span:.6g} * (v(elapsed) - {delay - 0.01:.6g}) / 0.01 : "
+            f"{-span:.6g} + {2 * span:.6g} * (v(elapsed) - {delay:.6g}) / {length:.6g})) / 2")
     outputs = " ".join(f"fine{i}" for i in range(FINE))
     lines = ["* static bench: detector offsets before and after the start-up search", *platform(header, netlist),
              f'.include "{ROOT}/cells/fine.sp"', cosim,
@@ -101,7 +101,7 @@ def trim_deck(folder, header, netlist, vdd):
              "vclk clock_source 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)",
              "rclk clock_source CLK 50",
              "xclock VDD VSS CLK CLKL CLKD clock",
-             f"vrst RSTN 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 0.1e-9:.6g} {{vdd}})",
+             f"vrst RSTN 0 pwl(0 0 {release:.6g} 0 {release + 0.1e-9:.6g} {{vdd}})",
              "vcoarse0 COARSE0 0 0",
              "vcoarse1 COARSE1 0 0",
              "vcoarse2 COARSE2 0 0",
@@ -112,22 +112,24 @@ def trim_deck(folder, header, netlist, vdd):
              "relapsed elapsed 0 1g",
              f"vrampp pretrim_p VCMD pwl({pwl(halves, 0.5)})",
              f"vrampn VCMD pretrim_n pwl({pwl(halves, 0.5)})",
-             f"bresidualp rampp pretrim_p v = {residual}",
-             f"bresidualn pretrim_n rampn v = {residual}"]
+             f"bresidualp rampp pretrim_p v = {ramp}",
+             f"bresidualn pretrim_n rampn v = {ramp}"]
     for i in range(FINE):
         lines += [f"rdp{i} rampp DP{i} 3k", f"rdn{i} rampn DN{i} 3k"]
     inputs = " ".join(f"DP{i} DN{i}" for i in range(FINE))
     trims = " ".join(f"TRIM{bit}" for bit in range(4 * FINE))
     lines += [f"xfine VDD VSS {inputs} VCMD CAL CLKL {trims} NB {outputs} fine"]
-    lines += [".save v(elapsed) v(vcmd) v(clock_source) v(rampp) v(rampn) v(cal) v(caldone) " + " ".join(f"v(fine{i})" for i in range(FINE)),
+    lines += [".save v(elapsed) v(vcmd) v(clock_source) v(rampp) v(rampn) v(cal) v(caldone) v(calfault) "
+              + " ".join(f"v(fine{i})" for i in range(FINE)) + "".join(f" v({name})" for name in saves),
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
+              *alters,
               f"stop when v(elapsed) > {delay + length + 0.01:.6g}",
-              f"tran 0.5n {STOP:.6g} 0 0.3n",
+              f"tran 0.5n {stop:.6g} 0 0.3n",
               "let clock = v(clock_source)",
               "let ramp = v(rampp) - v(rampn)",
-              f"wrdata trim.txt clock ramp cal caldone {outputs}",
+              f"wrdata trim.txt clock ramp cal caldone calfault {outputs} {' '.join(saves)}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -160,6 +162,13 @@ def decisions(table, vdd, start, cycles):
     return ramp, outputs
 
 
+def cal_fault(table, vdd, done):
+    """The logic's cal_fault flag, read a cycle after cal_done rises."""
+    if done + PERIOD > table["time"][-1]:
+        raise MeasurementError("the run ends before cal_fault can be read")
+    return int(np.interp(done + PERIOD, table["time"], table["calfault"]) > vdd / 2)
+
+
 def main():
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -177,13 +186,14 @@ def main():
         ramps.append(transition_levels(sweep["sweep"][window][order], [sweep[f"s{i}"][window][order] for i in range(FINE)]))
     (rising, rising_slopes), (falling, falling_slopes) = ramps
     levels, slopes = (rising + falling) / 2, (rising_slopes + falling_slopes) / 2
-    names = ["time", "clock", "ramp", "cal", "caldone"] + [f"fine{i}" for i in range(FINE)]
+    names = ["time", "clock", "ramp", "cal", "caldone", "calfault"] + [f"fine{i}" for i in range(FINE)]
     table = read_table(folder / "trim.txt", names, least_rows=1000)
     pretrim = offsets(*decisions(table, vdd, PRETRIM[0], PRETRIM[1]))
     done = crossings(table["time"], table["caldone"], vdd / 2)
     if not len(done):
         raise MeasurementError("the start-up search did not finish")
     residual = offsets(*decisions(table, vdd, done[0] + RESIDUAL[0], RESIDUAL[1]))
+    fault = cal_fault(table, vdd, done[0])
 
     print("transition  level/LSB  error/LSB  slope  lag/LSB")
     for transition, (level, slope, lag) in enumerate(zip(levels, slopes, (rising - falling) / 2), 1):
@@ -199,6 +209,7 @@ def main():
         least, most = worst(dnl(referred_levels(levels, slopes, residual)))
     print(f"dnl_lsb = {least:.4f}")
     print(f"dnl_lsb = {most:.4f}")
+    print(f"cal_fault = {fault:d}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kawfold.measure import MeasurementError, crossings, read_table  # noqa: E402
+from kawfold.static import offsets  # noqa: E402
+from kawfold.trim import FINE, codes_of, known_offsets, out_of_order, steps, trim_points, trim_range  # noqa: E402
+from static import PERIOD, decisions, simulate, trim_deck  # noqa: E402
+
+RELEASE = 30e-9
+RESIDUAL = (30e-9, 32, 2.5e-3)
+
+
+def main():
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    given = known_offsets()
+
+    # a threshold shift of the preamplifier's INP device moves the detector's balance up by as much
+    alters = [f"alter @m.xfine.xdetector{i}.xprein.msky130_fd_pr__nfet_01v8[delvto] = {given[i]:.6g}"
+              for i in range(FINE)]
+    trims = [f"trim{bit}" for bit in range(4 * FINE)]
+    simulate(folder, "trim", trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=None,
+                                       residual=RESIDUAL, alters=alters, saves=trims))
+
+    names = ["time", "clock", "ramp", "cal", "caldone", "calfault"] + [f"fine{i}" for i in range(FINE)] + trims
+    table = read_table(folder / "trim.txt", names, least_rows=1000)
+    done = crossings(table["time"], table["caldone"], vdd / 2)
+    if not len(done):
+        raise MeasurementError("the start-up search did not finish")
+    frozen = done[0] + PERIOD
+    levels = np.array([np.interp(frozen, table["time"], table[name]) > vdd / 2 for name in trims])
+    codes = codes_of(levels.reshape(FINE, 4))
+    residual = offsets(*decisions(table, vdd, done[0] + RESIDUAL[0], RESIDUAL[1]))
+
+    print("detector  offset/mV  code  residual/mV")
+    for i in range(FINE):
+        print(f"{i:8d}  {given[i] * 1e3:+9.2f}  {codes[i]:4d}  {residual[i] * 1e3:+11.3f}")
+    try:
+        used, cancelled = trim_points(given, codes, residual)
+        step = steps(used, cancelled)
+        least, most = np.min(step), np.max(step)
+        negative, positive = trim_range(used, cancelled)
+    except MeasurementError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        least = most = negative = positive = np.nan
+    print(f"trim_step_mv = {least * 1e3:.4f}")
+    print(f"trim_step_mv = {most * 1e3:.4f}")
+    print(f"trim_range_sigma = {negative:.3f}")
+    print(f"trim_range_sigma = {positive:.3f}")
+    print(f"trim_order = {out_of_order(given, codes)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
