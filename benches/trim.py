@@ -22,9 +22,12 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     given = known_offsets()
 
-    # a threshold shift of the preamplifier's INP device moves the detector's balance up by as much
-    alters = [f"alter @m.xfine.xdetector{i}.xprein.msky130_fd_pr__nfet_01v8[delvto] = {given[i]:.6g}"
-              for i in range(FINE)]
+    # a threshold shift of the preamplifier's INP device moves the detector's balance up by as much;
+    # the kit puts its corner's shift in the same instance parameter, so the offset is added to it
+    alters = []
+    for i in range(FINE):
+        device = f"@m.xfine.xdetector{i}.xprein.msky130_fd_pr__nfet_01v8[delvto]"
+        alters += [f"let kit{i} = {device}", f"alter {device} = kit{i} + {given[i]:.6g}"]
     trims = [f"trim{bit}" for bit in range(4 * FINE)]
     simulate(folder, "trim", trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=None,
                                        residual=RESIDUAL, alters=alters, saves=trims))
