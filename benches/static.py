@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from kawfold.measure import LSB, MeasurementError, crossings, dnl, read_table, worst  # noqa: E402
 from kawfold.static import FINE, offsets, referred_levels, transition_levels  # noqa: E402
+from kawfold.trim import codes_of  # noqa: E402
 
 PERIOD = 10e-9
 PRETRIM = (20e-9, 16, 10e-3)
@@ -176,7 +177,8 @@ def main():
     # The core's operating point takes hundreds of iterations a point under ngbehavior=hsa, so its crossings
     # come from a slow triangle of vd instead of a DC sweep, and the two ramps' levels are averaged to cancel the lag.
     simulate(folder, "sweep", sweep_deck(header, netlist))
-    simulate(folder, "trim", trim_deck(folder, header, netlist, vdd))
+    trims = [f"trim{bit}" for bit in range(4 * FINE)]
+    simulate(folder, "trim", trim_deck(folder, header, netlist, vdd, saves=trims))
 
     sweep = read_table(folder / "sweep.txt", ["time", "sweep"] + [f"s{i}" for i in range(FINE)], least_rows=1500)
     ramps = []
@@ -186,7 +188,7 @@ def main():
         ramps.append(transition_levels(sweep["sweep"][window][order], [sweep[f"s{i}"][window][order] for i in range(FINE)]))
     (rising, rising_slopes), (falling, falling_slopes) = ramps
     levels, slopes = (rising + falling) / 2, (rising_slopes + falling_slopes) / 2
-    names = ["time", "clock", "ramp", "cal", "caldone", "calfault"] + [f"fine{i}" for i in range(FINE)]
+    names = ["time", "clock", "ramp", "cal", "caldone", "calfault"] + [f"fine{i}" for i in range(FINE)] + trims
     table = read_table(folder / "trim.txt", names, least_rows=1000)
     pretrim = offsets(*decisions(table, vdd, PRETRIM[0], PRETRIM[1]))
     done = crossings(table["time"], table["caldone"], vdd / 2)
@@ -194,10 +196,13 @@ def main():
         raise MeasurementError("the start-up search did not finish")
     residual = offsets(*decisions(table, vdd, done[0] + RESIDUAL[0], RESIDUAL[1]))
     fault = cal_fault(table, vdd, done[0])
+    levels = np.array([np.interp(done[0] + PERIOD, table["time"], table[name]) > vdd / 2 for name in trims])
+    codes = codes_of(levels.reshape(FINE, 4))
 
     print("transition  level/LSB  error/LSB  slope  lag/LSB")
     for transition, (level, slope, lag) in enumerate(zip(levels, slopes, (rising - falling) / 2), 1):
         print(f"{transition:10d}  {level / LSB:+9.3f}  {level / LSB - transition + 32:+9.3f}  {slope:+6.3f}  {lag / LSB:+7.3f}")
+    print("frozen codes " + " ".join(str(code) for code in codes))
     for i in range(FINE):
         print(f"pretrim_mv = {pretrim[i] * 1e3:.3f}")
     for i in range(FINE):

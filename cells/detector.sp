@@ -12,19 +12,33 @@ xswcmp gate_p cal_b VCMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xswcmn gate_n cal_b VCMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the input switch
 
 * preamplifier
-xprein pre_n gate_p pre_tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6 um2 for offset, near weak inversion for gain
-xpreip pre_p gate_n pre_tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6 um2 for offset, near weak inversion for gain
-xpretail pre_tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 uA from NB
-xpreloadn VDD pre_n VSS sky130_fd_pr__res_high_po w=1.41 l=140 $ 32 kohm, 0.5 V drop leaves the latch pair in saturation
-xpreloadp VDD pre_p VSS sky130_fd_pr__res_high_po w=1.41 l=140 $ 32 kohm, 0.5 V drop leaves the latch pair in saturation
+xprein pre_n gate_p pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8.4 um2 for offset, weak inversion for gain
+xpreip pre_p gate_n pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8.4 um2 for offset, weak inversion for gain
+xpreloadn VDD pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 37 kohm, the latch pair stays in saturation
+xpreloadp VDD pre_p VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 37 kohm, the latch pair stays in saturation
+
+* preamplifier tail
+* the tail runs at a sixtieth of the bias diode's current density behind a resistor, so its current is the
+* gate voltage difference over the resistor and rises with temperature, which holds the gain of the pair
+xpretail pre_tail NB pre_degen VSS sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion at 25 uA
+xpredegen pre_degen VSS VSS sky130_fd_pr__res_high_po w=0.69 l=29 $ 14 kohm sets the tail current
 
 * miller neutralization
 * each input sees a cross-coupled capacitor a little larger than the pair's gate-drain overlap, which cancels most of the miller capacitance that the ring would otherwise drive
-xneutp gate_p pre_p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 4.5 fF
-xneutn gate_n pre_n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 4.5 fF
+xneutp gate_p pre_p sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 12 fF, scaled with the pair
+xneutn gate_n pre_n sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 12 fF, scaled with the pair
+
+* latch bias
+* the latch current source takes NB through its own filter, so its clock kickback stays off the shared bias
+xlatfilter NB latch_bias VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30 kohm with the capacitor below
+xlatdecouple latch_bias VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 400 fF holds the gate through a decision
 
 * strongarm latch
-xlattail latch_tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decision within 1 ns at tt
+* a degenerated current source under the clock switch limits the integration current, so the time that the
+* integration nodes take to fall follows their capacitance more than the process corner
+xlatsource latch_source latch_bias latch_degen VSS sky130_fd_pr__nfet_01v8 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ about 190 uA at tt
+xlatdegen latch_degen VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8.5 $ 2 kohm steadies the source current
+xlattail latch_tail CLK latch_source VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, well above the source current
 xlatinn int_n pre_p latch_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um2 for offset
 xlatinp int_p pre_n latch_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um2 for offset
 xlatnn latch_n latch_p int_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2 for offset
@@ -37,6 +51,7 @@ xrstin int_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xrstip int_p CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets within the 5 ns low phase
 
 * trim drivers
+* each bit drives a capacitor on each integration node in opposite senses, so the total load stays the same at every code
 xtrim0n trim0_b TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ scaled with its capacitor
 xtrim0p trim0_b TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, static
 xtrim1n trim1_b TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ scaled with its capacitor
@@ -45,18 +60,33 @@ xtrim2n trim2_b TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=
 xtrim2p trim2_b TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ scaled with its capacitor
 xtrim3n trim3_b TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ scaled with its capacitor
 xtrim3p trim3_b TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ scaled with its capacitor
-* the fixed capacitor returns through an nfet equal to the bit 3 driver, because the driver resistance in series with a gate capacitor shrinks it during regeneration
-xfixret fixed_return VDD VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ equals the bit 3 driver
+xtrimt0n trim0_t trim0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equals the bit 0 driver
+xtrimt0p trim0_t trim0_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equals the bit 0 driver
+xtrimt1n trim1_t trim1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equals the bit 1 driver
+xtrimt1p trim1_t trim1_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ equals the bit 1 driver
+xtrimt2n trim2_t trim2_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ equals the bit 2 driver
+xtrimt2p trim2_t trim2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ equals the bit 2 driver
+xtrimt3n trim3_t trim3_b VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ equals the bit 3 driver
+xtrimt3p trim3_t trim3_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ equals the bit 3 driver
+xcaltn cal_t cal_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives the half units
+xcaltp cal_t cal_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, drives the half units
+* the fixed half unit returns through an nfet equal to the bit 0 driver, because the driver resistance in series with a gate capacitor shrinks it during integration
+xfixret fixed_return VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equals the bit 0 driver
 
 * trim capacitors
-* each is an nfet with its gate on the latch node and its source and drain on the control, so it is on while the control is low
-xcap0 trim0_b latch_p trim0_b VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ one unit, about 1.5 mV at tt
-xcap1 trim1_b latch_p trim1_b VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ two units
-xcap2 trim2_b latch_p trim2_b VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ four units
-xcap3 trim3_b latch_p trim3_b VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ eight units
-xcaphalf cal_b latch_p cal_b VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half unit, on during calibration
-xcapfix fixed_return latch_n fixed_return VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ eight units, balances code 8
-xcapoff VDD latch_n VDD VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ 7.5 units held off, matches the off bits at code 8
+* each is an nfet with its gate on an integration node and its source and drain on a control, so it is on while the control is low;
+* a code step moves one unit from int_n to int_p
+xcapp0 trim0_b int_p trim0_b VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.276 as=0.276 pd=2.48 ps=2.48 $ one unit
+xcapn0 trim0_t int_n trim0_t VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.276 as=0.276 pd=2.48 ps=2.48 $ one unit
+xcapp1 trim1_b int_p trim1_b VSS sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ two units
+xcapn1 trim1_t int_n trim1_t VSS sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ two units
+xcapp2 trim2_b int_p trim2_b VSS sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ four units
+xcapn2 trim2_t int_n trim2_t VSS sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ four units
+xcapp3 trim3_b int_p trim3_b VSS sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ eight units
+xcapn3 trim3_t int_n trim3_t VSS sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ eight units
+xcaphalfp cal_b int_p cal_b VSS sky130_fd_pr__nfet_01v8 w=0.475 l=0.15 ad=0.138 as=0.138 pd=1.53 ps=1.53 $ half unit, on during calibration
+xcaphalfn cal_t int_n cal_t VSS sky130_fd_pr__nfet_01v8 w=0.475 l=0.15 ad=0.138 as=0.138 pd=1.53 ps=1.53 $ half unit, on after calibration
+xcapfix fixed_return int_n fixed_return VSS sky130_fd_pr__nfet_01v8 w=0.475 l=0.15 ad=0.138 as=0.138 pd=1.53 ps=1.53 $ half unit, balances code 8 after calibration
 
 * latch node buffers
 * both latch nodes are buffered before the sr latch, because a nand input loads its node by an amount that depends on the held state and gave the decision a memory of several mV
