@@ -10,11 +10,11 @@ sys.path.insert(0, str(ROOT))
 
 from kawfold.measure import MeasurementError, crossings, read_table  # noqa: E402
 from kawfold.static import offsets  # noqa: E402
-from kawfold.trim import FINE, codes_of, known_offsets, out_of_order, steps, trim_points, trim_range  # noqa: E402
+from kawfold.trim import FINE, codes_of, known_offsets, out_of_order, steps, transfer, trim_points, trim_range  # noqa: E402
 from static import PERIOD, decisions, simulate, trim_deck  # noqa: E402
 
 RELEASE = 30e-9
-RESIDUAL = (30e-9, 32, 2.5e-3)
+RESIDUAL = (30e-9, 48, 1.5e-3)
 
 
 def main():
@@ -46,10 +46,10 @@ def main():
     for i in range(FINE):
         print(f"{i:8d}  {given[i] * 1e3:+9.2f}  {codes[i]:4d}  {residual[i] * 1e3:+11.3f}")
     try:
-        used, cancelled = trim_points(given, codes, residual)
-        step = steps(used, cancelled)
+        curve = transfer(*trim_points(given, codes, residual))
+        step = steps(curve)
         least, most = np.min(step), np.max(step)
-        negative, positive = trim_range(used, cancelled)
+        negative, positive = trim_range(curve)
     except MeasurementError as error:
         print(f"trim: {error}", file=sys.stderr)
         least = most = negative = positive = np.nan

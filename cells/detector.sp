@@ -16,12 +16,14 @@ xprein pre_n gate_p pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3
 xpreip pre_p gate_n pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8.4 um2 for offset, weak inversion for gain
 xpreloadn VDD pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 37 kohm, the latch pair stays in saturation
 xpreloadp VDD pre_p VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 37 kohm, the latch pair stays in saturation
+xpreshunt pre_p pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=202 $ 98 kohm
 
 * preamplifier tail
 * the tail runs at a sixtieth of the bias diode's current density behind a resistor, so its current is the
 * gate voltage difference over the resistor and rises with temperature, which holds the gain of the pair
-xpretail pre_tail NB pre_degen VSS sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion at 25 uA
-xpredegen pre_degen VSS VSS sky130_fd_pr__res_high_po w=0.69 l=29 $ 14 kohm sets the tail current
+xpretail pre_tail NB pre_degen VSS sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion at 23 uA
+xpredegen pre_degen VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41
+xpreres pre_tail VSS VSS sky130_fd_pr__res_high_po w=0.69 l=83 $ 10 kohm sets the tail current
 
 * miller neutralization
 * each input sees a cross-coupled capacitor a little larger than the pair's gate-drain overlap, which cancels most of the miller capacitance that the ring would otherwise drive
@@ -76,17 +78,17 @@ xfixret fixed_return VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 * trim capacitors
 * each is an nfet with its gate on an integration node and its source and drain on a control, so it is on while the control is low;
 * a code step moves one unit from int_n to int_p
-xcapp0 trim0_b int_p trim0_b VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.276 as=0.276 pd=2.48 ps=2.48 $ one unit
-xcapn0 trim0_t int_n trim0_t VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.276 as=0.276 pd=2.48 ps=2.48 $ one unit
-xcapp1 trim1_b int_p trim1_b VSS sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ two units
-xcapn1 trim1_t int_n trim1_t VSS sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ two units
-xcapp2 trim2_b int_p trim2_b VSS sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ four units
-xcapn2 trim2_t int_n trim2_t VSS sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ four units
-xcapp3 trim3_b int_p trim3_b VSS sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ eight units
-xcapn3 trim3_t int_n trim3_t VSS sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ eight units
-xcaphalfp cal_b int_p cal_b VSS sky130_fd_pr__nfet_01v8 w=0.475 l=0.15 ad=0.138 as=0.138 pd=1.53 ps=1.53 $ half unit, on during calibration
-xcaphalfn cal_t int_n cal_t VSS sky130_fd_pr__nfet_01v8 w=0.475 l=0.15 ad=0.138 as=0.138 pd=1.53 ps=1.53 $ half unit, on after calibration
-xcapfix fixed_return int_n fixed_return VSS sky130_fd_pr__nfet_01v8 w=0.475 l=0.15 ad=0.138 as=0.138 pd=1.53 ps=1.53 $ half unit, balances code 8 after calibration
+xcapp0 trim0_b int_p trim0_b VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ one unit
+xcapn0 trim0_t int_n trim0_t VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ one unit
+xcapp1 trim1_b int_p trim1_b VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ two units
+xcapn1 trim1_t int_n trim1_t VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ two units
+xcapp2 trim2_b int_p trim2_b VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ four units
+xcapn2 trim2_t int_n trim2_t VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ four units
+xcapp3 trim3_b int_p trim3_b VSS sky130_fd_pr__nfet_01v8 w=8.69 l=0.15 ad=2.52 as=2.52 pd=17.96 ps=17.96 $ eight units, trimmed for the even carry into bit 3
+xcapn3 trim3_t int_n trim3_t VSS sky130_fd_pr__nfet_01v8 w=8.69 l=0.15 ad=2.52 as=2.52 pd=17.96 ps=17.96 $ eight units, trimmed for the even carry into bit 3
+xcaphalfp cal_b int_p cal_b VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half unit, on during calibration
+xcaphalfn cal_t int_n cal_t VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half unit, on after calibration
+xcapfix fixed_return int_p fixed_return VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half unit, centres the range on code 7.5
 
 * latch node buffers
 * both latch nodes are buffered before the sr latch, because a nand input loads its node by an amount that depends on the held state and gave the decision a memory of several mV

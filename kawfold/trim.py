@@ -30,28 +30,35 @@ def codes_of(bits):
 
 
 def trim_points(offsets, codes, residuals):
-    """The offset that each frozen code cancels, averaged over the detectors that share it."""
+    """The offset that each detector's frozen code cancels, for the detectors whose residual was measured."""
     offsets, codes, residuals = np.asarray(offsets, float), np.asarray(codes, int), np.asarray(residuals, float)
     if not (offsets.shape == codes.shape == residuals.shape):
         raise MeasurementError("offsets, codes and residuals do not pair up")
     valid = np.isfinite(residuals)
-    cancelled = offsets[valid] - residuals[valid]
-    used = np.unique(codes[valid])
-    if len(used) < 2:
-        raise MeasurementError("fewer than two trim codes have a measured residual")
-    return used, np.array([cancelled[codes[valid] == code].mean() for code in used])
+    return codes[valid], offsets[valid] - residuals[valid]
 
 
-def steps(codes, cancelled):
-    """Trim step between each pair of neighbouring codes that the bank reached."""
-    return np.diff(cancelled) / np.diff(codes)
+def transfer(codes, cancelled):
+    """Offset cancelled at each of the sixteen codes, from a least-squares fit of one weight for each trim bit
+    and a constant. Each bit must be both on and off among the codes, so the fit is determined."""
+    codes, cancelled = np.asarray(codes, int), np.asarray(cancelled, float)
+    bits = (codes[:, None] >> np.arange(4)) & 1
+    if len(codes) < 6 or np.any(bits.min(axis=0) == bits.max(axis=0)):
+        raise MeasurementError("the measured codes do not set every trim bit both ways")
+    design = np.column_stack([np.ones(len(codes)), bits])
+    weights = np.linalg.lstsq(design, cancelled, rcond=None)[0]
+    every = (np.arange(CODES)[:, None] >> np.arange(4)) & 1
+    return weights[0] + every @ weights[1:]
 
 
-def trim_range(codes, cancelled, sigma=PRETRIM_SIGMA):
-    """Offset that codes 0 and 15 cancel, from a straight line through the points, in units of sigma:
-    first the negative way, then the positive way."""
-    slope, intercept = np.polyfit(codes, cancelled, 1)
-    return -intercept / sigma, (intercept + slope * (CODES - 1)) / sigma
+def steps(curve):
+    """Trim step from each code to the next."""
+    return np.diff(curve)
+
+
+def trim_range(curve, sigma=PRETRIM_SIGMA):
+    """Offset that codes 0 and 15 cancel, in units of sigma: first the negative way, then the positive way."""
+    return -curve[0] / sigma, curve[-1] / sigma
 
 
 def out_of_order(offsets, codes):
