@@ -12,18 +12,20 @@ xswcmp gate_p cal_b VCMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xswcmn gate_n cal_b VCMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the input switch
 
 * preamplifier
-xprein pre_n gate_p pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8.4 um2 for offset, weak inversion for gain
-xpreip pre_p gate_n pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8.4 um2 for offset, weak inversion for gain
+xprein pre_n gate_p pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8.4 um2 for offset, moderate inversion
+xpreip pre_p gate_n pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8.4 um2 for offset, moderate inversion
 xpreloadn VDD pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 37 kohm, the latch pair stays in saturation
 xpreloadp VDD pre_p VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 37 kohm, the latch pair stays in saturation
-xpreshunt pre_p pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=202 $ 98 kohm
+* the shunt sets the gain by a ratio of resistors without moving the output common mode
+xpreshunt pre_p pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=202 $ 96 kohm, gain about 5.3 at tt
 
 * preamplifier tail
-* the tail runs at a sixtieth of the bias diode's current density behind a resistor, so its current is the
-* gate voltage difference over the resistor and rises with temperature, which holds the gain of the pair
-xpretail pre_tail NB pre_degen VSS sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion at 23 uA
-xpredegen pre_degen VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41
-xpreres pre_tail VSS VSS sky130_fd_pr__res_high_po w=0.69 l=83 $ 10 kohm sets the tail current
+* the trim step at the latch grows with the output common mode of the preamplifier, which follows the supply.
+* part of the tail current flows through a resistor from the tail node, which follows the ring's common mode and
+* so the supply, so the gain rises and the latch input level falls where the latch step would grow
+xpretail pre_tail NB pre_degen VSS sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ low current density, so its share rises with temperature
+xpredegen pre_degen VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41 $ 20 kohm, 12 uA at tt
+xpreres pre_tail VSS VSS sky130_fd_pr__res_high_po w=0.69 l=83 $ 40 kohm, 16 uA at tt
 
 * miller neutralization
 * each input sees a cross-coupled capacitor a little larger than the pair's gate-drain overlap, which cancels most of the miller capacitance that the ring would otherwise drive
@@ -36,9 +38,7 @@ xlatfilter NB latch_bias VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ about 30 ko
 xlatdecouple latch_bias VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 400 fF holds the gate through a decision
 
 * strongarm latch
-* a degenerated current source under the clock switch limits the integration current, so the time that the
-* integration nodes take to fall follows their capacitance more than the process corner
-xlatsource latch_source latch_bias latch_degen VSS sky130_fd_pr__nfet_01v8 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ about 190 uA at tt
+xlatsource latch_source latch_bias latch_degen VSS sky130_fd_pr__nfet_01v8 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ degenerated source that limits the latch current
 xlatdegen latch_degen VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8.5 $ 2 kohm steadies the source current
 xlattail latch_tail CLK latch_source VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, well above the source current
 xlatinn int_n pre_p latch_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um2 for offset

@@ -28,38 +28,46 @@ def test_codes_are_read_least_significant_bit_first():
 
 @pytest.mark.parametrize("step", [1.2e-3, 1.6e-3, 2.4e-3])
 def test_step_of_an_ideal_bank(step):
-    codes, cancelled = trim.trim_points(*bank(step))
-    assert np.allclose(trim.steps(codes, cancelled), step)
+    curve = trim.transfer(*trim.trim_points(*bank(step)))
+    assert np.allclose(trim.steps(curve), step)
+    assert curve[8] == pytest.approx(0, abs=1e-12)
 
 
-def test_one_uneven_code_sets_the_least_and_greatest_step():
+def test_a_heavy_top_bit_gives_the_greatest_step_at_its_carry():
     offsets, codes, residuals = bank()
-    moved = codes == 9
-    residuals = np.where(moved, residuals - 0.4e-3, residuals)
-    used, cancelled = trim.trim_points(offsets, codes, residuals)
-    found = trim.steps(used, cancelled)
-    assert found.max() == pytest.approx(2.0e-3)
-    assert found.min() == pytest.approx(1.2e-3)
+    residuals = np.where(codes >= 8, residuals - 0.3e-3, residuals)
+    found = trim.steps(trim.transfer(*trim.trim_points(offsets, codes, residuals)))
+    assert found[7] == pytest.approx(1.9e-3)
+    assert np.allclose(np.delete(found, 7), 1.6e-3)
+    assert (found.min(), found.max()) == (pytest.approx(1.6e-3), pytest.approx(1.9e-3))
 
 
 def test_range_each_way_in_sigma():
     codes = np.arange(16)
-    low, high = trim.trim_range(codes, (codes - 8) * 1.5e-3, sigma=1e-3)
+    low, high = trim.trim_range((codes - 8) * 1.5e-3, sigma=1e-3)
     assert low == pytest.approx(12)
     assert high == pytest.approx(10.5)
-    low, high = trim.trim_range(codes, (codes - 6) * 1.5e-3, sigma=1e-3)
+    low, high = trim.trim_range((codes - 6) * 1.5e-3, sigma=1e-3)
     assert (low, high) == (pytest.approx(9), pytest.approx(13.5))
 
 
 def test_detectors_without_a_residual_are_left_out():
     offsets, codes, residuals = bank()
     residuals[codes == 10] = np.nan
-    used, _ = trim.trim_points(offsets, codes, residuals)
-    assert 10 not in used
+    used, cancelled = trim.trim_points(offsets, codes, residuals)
+    assert 10 not in used and len(used) == len(cancelled) == 15
+    assert np.allclose(trim.steps(trim.transfer(used, cancelled)), 1.6e-3)
     with pytest.raises(MeasurementError):
-        trim.trim_points(offsets, codes, np.full(16, np.nan))
+        trim.transfer(*trim.trim_points(offsets, codes, np.full(16, np.nan)))
     with pytest.raises(MeasurementError):
         trim.trim_points(offsets, codes[:-1], residuals)
+
+
+def test_codes_that_never_set_a_bit_are_refused():
+    offsets, codes, residuals = bank()
+    high = codes >= 8
+    with pytest.raises(MeasurementError):
+        trim.transfer(codes[high], (offsets - residuals)[high])
 
 
 def test_codes_in_order_of_offset():
