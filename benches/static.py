@@ -77,7 +77,8 @@ def sweep_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=PRETRIM, residual=RESIDUAL, alters=(), saves=()):
+def trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=PRETRIM, residual=RESIDUAL, alters=(), saves=(),
+              title="static bench: detector offsets before and after the start-up search"):
     """Sixteen detectors, untrimmed and then trimmed by the logic, each on a slow ramp about VCMD."""
     cosim = (ROOT / "benches/cosim.inc").read_text().replace("$ROOT", str(ROOT))
     # ngspice lowers the case of sim_args, so the logic goes in by a link of a lower-case name
@@ -98,7 +99,7 @@ def trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=PRETRIM, re
     outputs = " ".join(f"fine{i}" for i in range(FINE))
     # bypass skips a device whose terminal voltages have not moved, which cuts the deck's time by about a sixth
     # with the same frozen codes
-    lines = ["* static bench: detector offsets before and after the start-up search", *platform(header, netlist),
+    lines = [f"* {title}", *platform(header, netlist),
              ".option bypass=1",
              f'.include "{ROOT}/cells/fine.sp"', cosim,
              "xcmref VDD VSS NB VCMD cmref",

@@ -30,7 +30,8 @@ def main():
         alters += [f"let kit{i} = {device}", f"alter {device} = kit{i} + {given[i]:.6g}"]
     trims = [f"trim{bit}" for bit in range(4 * FINE)]
     simulate(folder, "trim", trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=None,
-                                       residual=RESIDUAL, alters=alters, saves=trims))
+                                       residual=RESIDUAL, alters=alters, saves=trims,
+                                       title="trim bench: known offsets trimmed by the start-up search"))
 
     names = ["time", "clock", "ramp", "cal", "caldone", "calfault"] + [f"fine{i}" for i in range(FINE)] + trims
     table = read_table(folder / "trim.txt", names, least_rows=1000)
