@@ -17,7 +17,7 @@ xpreip pre_p gate_n pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3
 xpreloadn VDD pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 37 kohm, the latch pair stays in saturation
 xpreloadp VDD pre_p VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 37 kohm, the latch pair stays in saturation
 * the shunt sets the gain by a ratio of resistors without moving the output common mode
-xpreshunt pre_p pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=202 $ 96 kohm, gain about 5.3 at tt
+xpreshunt pre_p pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=196 $ 93 kohm, gain about 5.2 at tt
 
 * preamplifier tail
 * the trim step at the latch grows with the output common mode of the preamplifier, which follows the supply.
@@ -80,12 +80,12 @@ xfixret fixed_return VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 * a code step moves one unit from int_n to int_p
 xcapp0 trim0_b int_p trim0_b VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ one unit
 xcapn0 trim0_t int_n trim0_t VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ one unit
-xcapp1 trim1_b int_p trim1_b VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ two units
-xcapn1 trim1_t int_n trim1_t VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ two units
-xcapp2 trim2_b int_p trim2_b VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ four units
-xcapn2 trim2_t int_n trim2_t VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ four units
-xcapp3 trim3_b int_p trim3_b VSS sky130_fd_pr__nfet_01v8 w=8.69 l=0.15 ad=2.52 as=2.52 pd=17.96 ps=17.96 $ eight units, trimmed for the even carry into bit 3
-xcapn3 trim3_t int_n trim3_t VSS sky130_fd_pr__nfet_01v8 w=8.69 l=0.15 ad=2.52 as=2.52 pd=17.96 ps=17.96 $ eight units, trimmed for the even carry into bit 3
+xcapp1 trim1_b int_p trim1_b VSS sky130_fd_pr__nfet_01v8 w=2.18 l=0.15 ad=0.632 as=0.632 pd=4.94 ps=4.94 $ two units, trimmed for even carries
+xcapn1 trim1_t int_n trim1_t VSS sky130_fd_pr__nfet_01v8 w=2.18 l=0.15 ad=0.632 as=0.632 pd=4.94 ps=4.94 $ two units, trimmed for even carries
+xcapp2 trim2_b int_p trim2_b VSS sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 ad=1.244 as=1.244 pd=9.16 ps=9.16 $ four units, trimmed for even carries
+xcapn2 trim2_t int_n trim2_t VSS sky130_fd_pr__nfet_01v8 w=4.29 l=0.15 ad=1.244 as=1.244 pd=9.16 ps=9.16 $ four units, trimmed for even carries
+xcapp3 trim3_b int_p trim3_b VSS sky130_fd_pr__nfet_01v8 w=8.57 l=0.15 ad=2.485 as=2.485 pd=17.72 ps=17.72 $ eight units, trimmed for even carries
+xcapn3 trim3_t int_n trim3_t VSS sky130_fd_pr__nfet_01v8 w=8.57 l=0.15 ad=2.485 as=2.485 pd=17.72 ps=17.72 $ eight units, trimmed for even carries
 xcaphalfp cal_b int_p cal_b VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half unit, on during calibration
 xcaphalfn cal_t int_n cal_t VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half unit, on after calibration
 xcapfix fixed_return int_p fixed_return VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half unit, centres the range on code 7.5
