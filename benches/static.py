@@ -200,8 +200,8 @@ def main():
         raise MeasurementError("the start-up search did not finish")
     residual = offsets(*decisions(table, vdd, done[0] + RESIDUAL[0], RESIDUAL[1]))
     fault = cal_fault(table, vdd, done[0])
-    levels = np.array([np.interp(done[0] + PERIOD, table["time"], table[name]) > vdd / 2 for name in trims])
-    codes = codes_of(levels.reshape(FINE, 4))
+    trim_bits = np.array([np.interp(done[0] + PERIOD, table["time"], table[name]) > vdd / 2 for name in trims])
+    codes = codes_of(trim_bits.reshape(FINE, 4))
 
     print("transition  level/LSB  error/LSB  slope  lag/LSB")
     for transition, (level, slope, lag) in enumerate(zip(levels, slopes, (rising - falling) / 2), 1):
