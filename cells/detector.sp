@@ -72,8 +72,6 @@ xtrimt3n trim3_t trim3_b VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 
 xtrimt3p trim3_t trim3_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ equals the bit 3 driver
 xcaltn cal_t cal_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives the half units
 xcaltp cal_t cal_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, drives the half units
-* the fixed half unit returns through an nfet equal to the bit 0 driver, because the driver resistance in series with a gate capacitor shrinks it during integration
-xfixret fixed_return VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equals the bit 0 driver
 
 * trim capacitors
 * each is an nfet with its gate on an integration node and its source and drain on a control, so it is on while the control is low;
@@ -88,7 +86,6 @@ xcapp3 trim3_b int_p trim3_b VSS sky130_fd_pr__nfet_01v8 w=8.57 l=0.15 ad=2.485 
 xcapn3 trim3_t int_n trim3_t VSS sky130_fd_pr__nfet_01v8 w=8.57 l=0.15 ad=2.485 as=2.485 pd=17.72 ps=17.72 $ eight units, trimmed for even carries
 xcaphalfp cal_b int_p cal_b VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half unit, on during calibration
 xcaphalfn cal_t int_n cal_t VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half unit, on after calibration
-xcapfix fixed_return int_p fixed_return VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ half unit, centres the range on code 7.5
 
 * latch node buffers
 * both latch nodes are buffered before the sr latch, because a nand input loads its node by an amount that depends on the held state and gave the decision a memory of several mV

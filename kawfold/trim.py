@@ -6,8 +6,9 @@ FINE = 16
 CODES = 16
 SPACING = 1.3e-3
 
-# pre-trim offset sigma at the preamplifier input that the trim range is judged against
-PRETRIM_SIGMA = 2.2e-3
+# budgeted pre-trim offset sigma at the preamplifier input; the static bench gives 1.66 mV at tt and
+# 1.63 mV at ss_cold over two samples each on the schematic
+PRETRIM_SIGMA = 2.0e-3
 
 # rank of each detector's offset, so that neighbours in the bank get offsets far apart
 RANKS = (9, 2, 14, 5, 11, 0, 7, 12, 3, 15, 6, 1, 10, 13, 4, 8)
