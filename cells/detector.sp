@@ -17,7 +17,7 @@ xpreip pre_p gate_n pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3
 xpreloadn VDD pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 37 kohm, the latch pair stays in saturation
 xpreloadp VDD pre_p VSS sky130_fd_pr__res_high_po w=0.69 l=78 $ 37 kohm, the latch pair stays in saturation
 * the shunt sets the gain by a ratio of resistors without moving the output common mode
-xpreshunt pre_p pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=196 $ 93 kohm, gain about 5.2 at tt
+xpreshunt pre_p pre_n VSS sky130_fd_pr__res_high_po w=0.69 l=214 $ 102 kohm, gain about 5.4 at tt
 
 * preamplifier tail
 * the trim step at the latch grows with the output common mode of the preamplifier, which follows the supply.
