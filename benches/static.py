@@ -72,6 +72,7 @@ def sweep_deck(header, netlist):
              "let sweep = v(vd)",
              *(f"let s{i} = v(s{i}p) - v(s{i}n)" for i in range(FINE)),
              f"wrdata sweep.txt sweep {folds}",
+             "rusage time",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -135,6 +136,7 @@ def trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=PRETRIM, re
               "let clock = v(clock_source)",
               "let ramp = v(rampp) - v(rampn)",
               f"wrdata trim.txt clock ramp cal caldone calfault {outputs} {' '.join(saves)}",
+              "rusage time",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"

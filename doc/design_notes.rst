@@ -13,10 +13,31 @@ String sink current 1 % low
    The replica PMOS, the PMOS that copies its current to the NS diode, and the string PMOS sources had different drain voltages, so the sink current came out 1 % below the source current. Head resistors of about 18 kohm put the replica and copy drains near the string top (about 1.3 V).
 
 String gain that follows the input
-   Channel-length modulation in the string source and sink changes the string current by about 1 % as the input swings, which moves the end transitions by up to 0.34 LSB. Longer devices helped only a little. This is still open and sets most of the 0.39 LSB crossing error at tt.
+   Channel-length modulation in the string source and sink changed the string current by about 1 % as the input swung, which moved the end transitions by up to 0.34 LSB. Longer devices helped only a little. The sources and sinks now sit under cascodes whose local bias holds their drains 0.25 V from the rails, and the reference replica is cascoded the same way, which brought the core bench's greatest crossing error from 0.40 to 0.54 LSB down to 0.13 to 0.19 LSB over the corners.
 
 Centring current offset in F1 and F2
-   A plain nfet sink as the centring current had its drain at 1.44 V, against about 0.4 V on the stage tails, so it drew more than one tail and offset F1 and F2 by 0.37 LSB. The centring current is now a whole stage with both drains on one load, and the matching device on the other load is the same stage with its tail gate at VSS.
+   A plain nfet sink as the centring current had its drain at 1.44 V, against about 0.4 V on the stage tails, so it drew more than one tail and offset F1 and F2 by 0.37 LSB. The centring current is now a whole stage with both drains on one load, and the matching device on the other load is the same stage with its tail gate at VSS. On taps P12 and N13 that stage switched in mid-range and bent F1 and F2 by up to 0.3 LSB at transitions 22 to 42, so it now sits on the always-switched far taps (P0 and N25 in F1, P25 and N0 in F2). With both on one side, the crossings of positive inputs came 0.24 ns later than their mirror images, so F2's stage is the mirror of F1's.
+
+Reference stuck at zero current
+   With cascodes in the reference loop, one stepped operating point settled with the strings at 20 mV instead of 313 mV, since the loop holds itself off when NS sits at VSS. A start-up device gated by PS lifts a node that pulls the cascode bias down, and an nfet on NS holds that node near VSS once the loop runs, so it draws about 0.1 uA in operation.
+
+Cascode bias in the wrong order
+   The string's sink cascode bias had its resistor below the diode, so the sink drain sat at 60 mV and the string current came out 25 % low. The diode now sits above the resistor.
+
+Stage tails that followed the far stages
+   The far stages' gates sit up to 0.5 V above those near a crossing, which moved the short tails' current and shifted the crossings next to the dummy stages by 0.1 to 0.2 LSB. The tails are now 27 by 8 um.
+
+Bleed in triode on the folder outputs
+   Bleed sources placed directly on the folder outputs sat in triode and loaded them, which cut the bandwidth from about 96 to 56 MHz at tt. The bleed now sits at the common-gate cascodes' sources, where its capacitance sees 1/gm.
+
+Delay that grows with the tap's distance
+   The string taps far from the inputs lagged the near ones by about 1 ns, from the gate load of about 90 fF on each tap behind 166 ohm segments and the drain capacitance of the string's sources and sinks. The cascodes took the second off the string ends, and resistors in series with taps 6 to 19 (2 to 12.7 kohm) give every tap the delay of taps 5 and 20, with smaller resistors on taps 8, 12 and 16 where the coarse stages add load. The folder outputs reach their own detectors through 3.7 kohm so that they lag like the ring taps between them. The spread of group delays over the 65 crossings fell from 397 ps rms to 66 ps rms at tt (104 ps at ss_hot), and the transistor sine went from 28.3 to 30.4 dB to 36.1 to 38.0 dB. The same resistors slow every near tap to the far ones, so the bandwidth stays at 91 to 112 MHz at the slow corners (``signoff/pending``).
+
+Coarse stages loading the taps
+   At a gain of about 15, the coarse stages put about 200 fF of Miller load on tap N12. Their loads are now 18.3 kohm a side with 8.2 kohm across, for a gain near 3.
+
+A model bin that stops the simulator
+   A pfet of 0.42 by 20 um stops ngspice at ss with "Pclm is not positive". The start-up device is 1 by 8 um.
 
 Common offset of every folder
    After a generator edit one half of each load kept its old length, which offset every folder by about 12 mV (1.1 LSB). S14 looked right throughout because it is (F3 - F0)/2 and the common offset cancels. The voltage across each load half is now printed in the DC bring-up, and the folder outputs themselves are checked, not only the ring taps.
@@ -40,10 +61,22 @@ Trim step too large, then too small
    The step moved from 3.3 to 1.1 mV as the preamplifier gain and the node capacitance changed. The unit capacitor was rescaled to an nfet of 1.68 um by 0.15 um, which gives 1.53 mV at tt.
 
 Trim step spread over corners
-   The step is 0.67 mV at ss_cold, 1.53 mV at tt and about 2.9 mV at ff_hot, against 1.2 to 2.0 mV. The preamplifier gain accounts for 1.6 times of the spread and the latch's integration time for the rest. A wider latch pair, a current-limited latch tail and capacitors on the internal nodes each left the spread above 3 times. This is open, and a trim that acts in the preamplifier is the likely fix.
+   The step was 0.67 mV at ss_cold, 1.53 mV at tt and about 2.9 mV at ff_hot, against 1.2 to 2.0 mV. The preamplifier gain accounted for 1.6 times of the spread and the latch's integration time for the rest. A wider latch pair, a current-limited latch tail and capacitors on the internal nodes each left the spread above 3 times. The trim capacitors now sit on the latch's integration nodes, one on each side a bit, switched in opposite senses. The preamplifier tail is part mirror and part resistor, and a shunt between its outputs sets the gain without moving their common mode. A true mirror for the latch source barely changed the ratio, a current source above the clock switch was worse and nonlinear, a pure resistor tail overshot at ss_hot, and a longer pair or resistive source degeneration upset the balance between the corners. The trim bench now gives 1.22 to 1.24 mV at ss_cold and 1.87 to 2.00 mV at ff_hot, so both ends sit close to the limits.
+
+Trim step that follows the supply
+   The latch-referred step grows with the preamplifier's output common mode, which follows VDD. At ff_hot the step was 1.79 to 2.11 mV at 1.71 V against 2.26 to 2.70 mV at 1.89 V. The resistor share of the preamplifier tail lowers the latch's input common mode where the step would grow.
+
+Uneven binary carries
+   The larger trim capacitors weighed 1 to 2 % more than binary, which made the steps from code 3 to 4 and 7 to 8 about 10 % larger than the others. The bit widths were rescaled from the bit weights fitted by the trim bench.
+
+A threshold alter that replaced the kit's corner shift
+   The kit keeps each device's corner and mismatch shift in its own delvto, so an alter that set delvto to the wanted offset removed both, and every detector read the far side at ss_cold. The trim bench reads delvto back and adds its offset to it.
 
 DNL at ff_hot on a half-step boundary
    At ff_hot the trim step is about 3.2 mV against 2.0 mV, and the fold slope at the detector inputs is 0.61 V/V against 0.8 V/V, so two neighbouring detectors that end half a step off on either side move a code width by up to 0.42 LSB. In ff_hot sample 1, two detectors sit within about 0.1 mV of half a step from balance, and which code each freezes at follows the simulator's tolerances: its DNL is 0.41 LSB at the default charge tolerance, 0.49 LSB at chgtol=1e-15 and reltol=1e-4, and 0.555 LSB at chgtol=1e-13. The core's crossings alone give at most 0.29 LSB at ff_hot in the CI run. The row is listed as unmet until the trim step spread and the slope at ff_hot are closed.
+
+A reused variable in the static bench
+   The trim bits overwrote the transition levels in the static bench's script, which crashed the DNL step. They now have their own name.
 
 Logic and co-simulation
 -----------------------
@@ -65,6 +98,15 @@ d_cosim loses its ports in a DC analysis
 
 Bench traps
 -----------
+
+Variables lost between analyses
+   A vector made after ``op`` is gone after ``ac``, since each analysis makes a new plot, so folder_ac keeps each operating-point figure in a ``set`` variable. ``ac lin 2`` and ``ac dec 10 9meg 11meg`` each gave one point, so the delay at 10 MHz is taken from a wider sweep.
+
+folder_ac's transient fallback
+   folder_ac found its operating point only by ngspice's transient fallback. Part of the cause was a subcircuit call with more than 99 nodes that passes parameters in braces, which ngspice mis-parses, so the detectors' trims are tied to the nodes TRIMHI and TRIMLO. The bench now converges by gmin stepping at every corner it runs, and its input is set on each crossing by Newton steps on the fold's own slope, to within 0.03 mV. Which of the changes of that revision removed the fallback was not isolated.
+
+Repeated operating points at ss_cold
+   On the revised front end at ss_cold, the converter's operating point failed gmin and source stepping, and the whole search ran again about ten times, so the run never reached its transient in 30 minutes. Why the search repeats was not found. At the looser absolute and voltage tolerances the first dynamic gmin stepping converges.
 
 DC convergence of the front end under ngbehavior=hsa
    With the kit's models in HSPICE-compatible mode, every point of a DC sweep of the front end took about 500 Newton iterations with gmin stepping, so a 1 mV sweep took over three minutes. The same sweep converges in three iterations a point without hsa. The static bench takes the crossings from a slow triangle of vd (0.2 mV/ns up, then down) in a transient instead, which takes seconds, and averages the two ramps' levels, which differ by 0.03 LSB of lag at tt.

@@ -121,3 +121,128 @@ A second reading of the plan and the specification raised three more cases, and 
      - serious
      - The sixteen detectors with their TRIM and FINE wiring are one subcircuit (``fine``), used by the analog top, the static bench and folder_ac. The static bench trims it through the RTL in d_cosim with mismatch on.
      - static bench (residual_offset, dnl) at every corner; fault_trim_bit once written
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read netlist by netlist and run as it stood: the whole of ``.ci/run`` in a clean clone, and the converter bench with its input source changed to a sine, an over-range ramp and a shifted common mode at tt, ss_hot and ff_hot. A reviewer with no part in the plan then read the specification and the revised plan and worked cases by arithmetic and small models (findings 26 to 30). The figures in the failing cases are from the first cut's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Inputs beyond the range wrapped. A ramp from -44 to +44 LSB at tt gave codes 20 to 23 below -39.5 LSB and 40 to 43 above +40.2 LSB, because three coarse comparators resolve only four segments.
+     - serious
+     - Two over-range comparators of the detector cell cross just beyond the range ends (taps P21 and N4, P4 and N21), and the encoder forces 0 below and 63 above the range whatever the fine bits say.
+     - converter bench (overrange, a project row) at every corner; the logic testbench sweeps to twice full scale
+   * - 20
+     - A coherent full-scale sine of 13 cycles in 128 samples gave an SNDR of 30.4 dB at tt, 28.3 dB at ss_hot and 29.4 dB at ff_hot, against 33 dB. The same sine through the static crossing levels gave 35 to 36 dB, so the loss was a delay that differs from crossing to crossing.
+     - serious
+     - The delay from the input to each crossing is equalised by resistors in series with the near string taps and on the folder outputs.
+     - sine bench (sine_sndr, a project row) at tt and ``make sine`` at the other corners; folder_ac prints each delay
+   * - 21
+     - The folder bandwidth was 117 to 127 MHz at transition 34 at the slow corners, against 200 MHz after extraction, from the drains of seven 36 um pairs on each folder output.
+     - serious
+     - A common-gate cascode per folder side takes the pairs' drains off the load, and bleed sources lower the load current.
+     - folder_ac (bandwidth) at ss_cold and ss_hot
+   * - 22
+     - The trim step was 0.67 mV at ss_cold and 3.2 mV at ff_hot, so at ss_cold the trim range was 2.35 sigma of the pre-trim spread and the fold slope at ff_hot was 0.61 V/V.
+     - serious
+     - The preamplifier tail is degenerated so that its gain holds over temperature, the trim capacitors sit on the latch's integration nodes with a complementary capacitor a bit, and the cascoded folders raise the slope.
+     - trim bench (trim_step, trim_range) and core bench (fold_slope) at every corner; static_cal_fault and converter_cal_fault at every corner
+   * - 23
+     - folder_ac reached its operating point only by ngspice's transient fallback, and its input sat 5.4 to 6.0 mV of fold signal away from the crossing.
+     - serious
+     - The detector trims are tied to two rail nodes, which avoids a netlist parsing fault, and the input is set on each crossing by Newton steps on the fold's own slope.
+     - folder_ac, whose run signoff notes if the fallback is used
+   * - 24
+     - Systematic crossing errors reached +0.64 LSB at tt, from the string current that followed the input.
+     - minor
+     - Cascoded string sources and sinks, stage tails long enough that their current does not follow their drains, and centring stages at the string ends.
+     - core bench (core_error, a project row) at every corner
+   * - 25
+     - CI used 117 CPU-minutes, about an hour on two cores, before the drawn core, the sine and over-range benches and the faults were added.
+     - serious
+     - ``.ci/run`` prints its CPU time for the whole and for each bench, and the ramp starts from cal_done.
+     - the CPU time that ``.ci/run`` prints
+   * - 26
+     - folder_ac measured only folder outputs, while the interpolated ring nodes lag them by 0.17 to 0.27 ns.
+     - serious
+     - folder_ac measures transitions 34, 35, 36 and 37 besides 2 and 62.
+     - folder_ac at ss_cold and ss_hot
+   * - 27
+     - Capacitors from the taps to the input flatten the magnitude but leave the low-frequency delay.
+     - serious
+     - No such capacitors. The delay spread is cut by cascodes at the string ends and equalised by tap resistors.
+     - sine bench; folder_ac delays
+   * - 28
+     - The trim step spread 4.8 times over the corners, about 3 times from the latch alone.
+     - serious
+     - Trim capacitors on the StrongARM's integration nodes, where the latch's share of the spread is flattened.
+     - trim bench (trim_step, trim_range) at every corner
+   * - 29
+     - model_agreement compared the model's own random draws with one transistor sample, so the row would fail by chance.
+     - serious
+     - For that row the model takes the sample's own fitted stages and residuals.
+     - model_agreement, once the model is built (listed in ``signoff/pending``)
+   * - 30
+     - The plan's CPU lines summed to 153 CPU-minutes before the new benches and faults.
+     - serious
+     - The over-range ramp is appended to the converter deck, faults aim at short benches (trim and core), and the simulator tolerances were loosened where the codes did not change.
+     - the CPU time that ``.ci/run`` prints
+
+Review of the revised front end
+-------------------------------
+
+A reviewer who had no part in the design read only the specification, the plan and the amendment that describes the revised front end (cascoded strings with a start-up in the reference, tap resistors that equalise the delay, common-gate folder cascodes with bleed sources, delay resistors on the folder outputs), and worked cases by arithmetic and small ngspice decks of its own on the kit's models, with ideal amplifiers and bias currents and no wiring. Its figures are from those decks, not from the project's benches. It did not work the reference loop's stability, the folder, ring and detector poles, extracted parasitics or mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The tap resistors that equalise the delay set every crossing's tap bandwidth to 106 to 112 MHz at ss_hot, so the bandwidth row cannot be met while they are in. Without them the far crossings reach 112 MHz at ss_hot and the delay spread of about 0.4 ns rms costs the SNDR row. Halving the string resistance (about 0.55 mW) and MIM capacitors from each string's input to its ends reach about 470 MHz at the far taps with about 0.2 ns rms of spread.
+     - serious
+     - Not taken yet. The SNDR row is held by the tap resistors, and the bandwidth row stays unmet and listed with its best figure.
+     - folder_ac at ss_cold and ss_hot; the sine bench; ``signoff/pending``
+   * - 32
+     - The cascoded reference loop has a zero-current state, and no bench shows that the start-up leaves it at every corner and supply ramp, or that each string's local cascode bias follows.
+     - serious
+     - A start-up bench with slow and fast supply ramps and IBIAS arriving late, at every corner.
+     - not built, listed in ``signoff/pending``
+   * - 33
+     - At 1.71 V the string's top cascode enters triode for INP above about 1.15 V, so the source current falls by 2 to 8 % near the top of the input range (0.06 LSB or less of input shift through the 50 ohm source).
+     - minor
+     - A lower cascode bias for the top device, or a longer source without a cascode.
+     - not built; the core bench's error at ff with high resistors at 1.71 V is in the crossing runs
+   * - 34
+     - The 27/8 stage tail sits at the edge of saturation at a common mode of 0.95 V at ss_cold and ss_hot, so its current changes by about 4 % as the pair switches.
+     - minor
+     - A wider tail.
+     - not built; the core bench runs at 1.0 V only
+   * - 35
+     - The tap resistors are tuned at tt, and because narrow and wide res_high_po move differently over the resistor corner, the delay spread grows from 5 ps rms at tt to 31 ps rms at ss_hot (under 0.5 dB at 10 MHz).
+     - minor
+     - Tap resistors and string segments built from one unit geometry.
+     - the sine bench at every corner (``make sine``)
+   * - 36
+     - The plan's load drop of 0.45 V at ss_hot is exceeded (0.55 V at a fold peak), though the cascode keeps at least 0.41 V across it.
+     - minor
+     - The budget is restated as the cascode's and bleed's margin above saturation.
+     - recorded here
+   * - 37
+     - The power margin left for a faster string is 0.3 to 0.7 mW, and the coarse and over-range tails (0.36 mW) were in neither block figure.
+     - minor
+     - A current budget for each block before the string is changed.
+     - converter bench (power)
