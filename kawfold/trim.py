@@ -6,8 +6,8 @@ FINE = 16
 CODES = 16
 SPACING = 1.3e-3
 
-# budgeted pre-trim offset sigma at the preamplifier input; the static bench reads 1.6 to 2.2 mV over two
-# samples at tt and ss_cold on the schematic, through a pre-trim ramp of 1.25 mV steps
+# budgeted pre-trim offset sigma at the preamplifier input; the static bench reads 1.83 to 1.92 mV over
+# eight samples at each corner on the schematic, through a pre-trim ramp of 1.25 mV steps
 PRETRIM_SIGMA = 2.0e-3
 
 # rank of each detector's offset, so that neighbours in the bank get offsets far apart
