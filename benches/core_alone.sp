@@ -161,24 +161,27 @@ set num_threads=1
 save v(S0P) v(S0N)
 
 * crossing from two points 2.5 mV either side of the ideal level
+* each op makes a new plot, so the first point is kept in a variable
 alter vinp dc = 1.01125
 alter vinn dc = 0.98875
 op
 let below = v(S0P) - v(S0N)
+set below = "$&below"
 alter vinp dc = 1.01375
 alter vinn dc = 0.98625
 op
 let above = v(S0P) - v(S0N)
-let crossing = 22.5m + 5m * below / (below - above)
+let crossing = 22.5m + 5m * $below / ($below - above)
 let error = (crossing - 25m) / 12.5m
-let slope = (above - below) / 5m
+let slope = (above - $below) / 5m
 echo "crossing_error_lsb = $&error"
 echo "slope_vv = $&slope"
 
 * bandwidth at the crossing
-let half = crossing / 2
-alter vinp dc = 1.0 + half
-alter vinn dc = 1.0 - half
+let inp = 1.0 + crossing / 2
+let inn = 1.0 - crossing / 2
+alter vinp dc = $&inp
+alter vinn dc = $&inn
 op
 ac dec 40 100k 10g
 let gain = mag(v(S0P) - v(S0N))

@@ -9,7 +9,7 @@ PAIR_L = 0.35
 PAIR_FINGERS = 2  # per side, so a quad of ABBA
 TAIL_W = 6.0
 TAIL_L = 2.0
-TAIL_FINGERS = 2
+TAIL_FINGERS = 1  # one finger keeps the schematic's model bin (5 to 7 um)
 SINK_W = 3.0
 SINK_L = 2.0
 LOAD_W = 2.0
@@ -81,8 +81,8 @@ RISER_WIDTH = 0.4
 # rows, bottom up
 RAIL_TOP = 1.0
 TAIL_BOTTOM = 1.8
-NB_RAIL = 5.335
-QUAD_BOTTOM = 7.2
+NB_RAIL = TAIL_BOTTOM + max(TAIL_W / TAIL_FINGERS, SINK_W) + 0.535
+QUAD_BOTTOM = NB_RAIL + 1.865
 ARRAY_BOTTOM = 4.5
 VDD_RAIL = 17.5
 
@@ -200,7 +200,7 @@ def tail_device(xc, gate_net, drain_net, width, length, count):
             via1(x, NB_RAIL)
     else:
         for x in gates:
-            side = regions[0] if x < xc else regions[-1]
+            side = min(regions[::2], key=lambda region: abs(region - x))
             box("met1", min(x, side), NB_RAIL - 0.2, max(x, side), NB_RAIL + 0.2)
             box("met1", side - 0.16, TAIL_BOTTOM, side + 0.16, NB_RAIL + 0.2)
     return regions
@@ -252,10 +252,12 @@ def stage(x0, pg, ng, outp, outn, tail_gate):
     bar = QUAD_BOTTOM - 0.6
     for x in sources:
         box("met1", x - 0.16, bar, x + 0.16, QUAD_BOTTOM)
-    box("met1", sources[0] - 0.16, bar - 0.2, sources[-1] + 0.16, bar + 0.2)
-    xc = (left + right) / 2
-    tail = tail_device(xc, tail_gate, "TAIL", TAIL_W / TAIL_FINGERS, TAIL_L, TAIL_FINGERS)
-    box("met1", xc - 0.16, TAIL_BOTTOM, xc + 0.16, bar)
+    tail = tail_device((left + right) / 2, tail_gate, "TAIL", TAIL_W / TAIL_FINGERS, TAIL_L, TAIL_FINGERS)
+    drains = tail[1::2]
+    for x in drains:
+        box("met1", x - 0.16, TAIL_BOTTOM, x + 0.16, bar)
+    ends = sources + drains
+    box("met1", min(ends) - 0.16, bar - 0.2, max(ends) + 0.16, bar + 0.2)
     return right
 
 
