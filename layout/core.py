@@ -70,12 +70,12 @@ RING = [f"S{k}P" for k in range(16)] + [f"S{k}N" for k in range(16)]
 
 # drawing grid
 SOURCE_DRAIN = 0.6
-COLUMN_GAP = 1.0
+COLUMN_GAP = 1.7
 RESISTOR_GAP = 1.0
 ARRAY_GAP = 4.0
 RESISTOR_HEAD = 2.08
-BUS_PITCH = 0.8
-BUS_WIDTH = 0.4
+LINE_PITCH = 1.6
+LINE_WIDTH = 0.4
 RISER_WIDTH = 0.4
 
 # rows, bottom up
@@ -84,7 +84,7 @@ TAIL_BOTTOM = 1.8
 NB_RAIL = TAIL_BOTTOM + max(TAIL_W / TAIL_FINGERS, SINK_W) + 0.535
 QUAD_BOTTOM = NB_RAIL + 1.865
 ARRAY_BOTTOM = 4.5
-VDD_RAIL = 17.5
+LINE_BASE = QUAD_BOTTOM + PAIR_W / PAIR_FINGERS + 3.3
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
@@ -98,7 +98,8 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-risers = {}
+connections = {}
+free = []
 
 
 def snap(value):
@@ -152,10 +153,9 @@ def via3(x, y):
     centred("met4", x, y, 0.4, 0.4)
 
 
-def riser(net, x, y):
-    """met3 from a via2 at (x, y) to the bus line of net"""
-    via2(x, y)
-    risers.setdefault(net, []).append((x, y))
+def connect(net, x, y):
+    """a point of net on met2, joined later to its line by a met3 riser"""
+    connections.setdefault(net, []).append((x, y))
 
 
 def source_drain(x, y1, y2):
@@ -233,8 +233,8 @@ def stage(x0, pg, ng, outp, outn, tail_gate):
         via1(x, y_b)
     box("met2", side_a[0] - 0.2, y_a - 0.2, side_a[-1] + 0.2, y_a + 0.2)
     box("met2", side_b[0] - 0.2, y_b - 0.2, regions[-1] + 0.4, y_b + 0.2)
-    riser(pg, (side_a[0] + regions[1]) / 2, y_a)
-    riser(ng, regions[-1] + 0.2, y_b)
+    connect(pg, (side_a[0] + regions[1]) / 2, y_a)
+    connect(ng, regions[-1] + 0.2, y_b)
 
     # drains: A on the outer regions with the dummies, B in the middle
     middle = len(regions) // 2
@@ -242,10 +242,14 @@ def stage(x0, pg, ng, outp, outn, tail_gate):
     for x in (regions[0], regions[-1]):
         via1(x, y_outer)
     box("met2", left + 0.1, y_outer - 0.2, right - 0.1, y_outer + 0.2)
-    riser(outn, gates[0], y_outer)
+    connect(outn, gates[0], y_outer)
     via1(regions[middle], quad_top - 1.6)
     box("met2", regions[middle] - 0.25, quad_top - 2.35, regions[middle] + 0.25, quad_top - 1.35)
-    riser(outp, regions[middle], quad_top - 2.1)
+    connect(outp, regions[middle], quad_top - 2.1)
+
+    # met3 tracks that no riser of this column uses, for the resistor arrays above
+    next_outn = right + COLUMN_GAP + gates[0] - x0
+    free.extend([(regions[middle] + regions[-1] + 0.2) / 2, (regions[-1] + 0.2 + next_outn) / 2])
 
     # sources to the tail
     sources = regions[1:-1:2]
@@ -268,7 +272,7 @@ def sink(x0):
     box("met1", regions[1] - 0.16, TAIL_BOTTOM, regions[1] + 0.16, QUAD_BOTTOM)
     via1(regions[1], QUAD_BOTTOM)
     box("met2", regions[1] - 0.2, QUAD_BOTTOM - 0.2, regions[1] + 0.2, QUAD_BOTTOM + 1.0)
-    riser("VCMD", regions[1], QUAD_BOTTOM + 0.8)
+    connect("VCMD", regions[1], QUAD_BOTTOM + 0.8)
     return x0 + total
 
 
@@ -292,24 +296,28 @@ def resistor(xc, y0, width, length):
     return heads
 
 
-def resistor_array(x0, width, length, count):
+def resistor_array(x0, y0, width, length, count, tie, tie_y=0.0):
     """one implant and marker region over a row of bars, returning bar centres and head centres"""
     pitch = width + RESISTOR_GAP
     centres = [x0 + width / 2 + i * pitch for i in range(count)]
     for x in centres:
-        bottom, upper = resistor(x, ARRAY_BOTTOM, width, length)
+        bottom, upper = resistor(x, y0, width, length)
     x1, x2 = x0, x0 + (count - 1) * pitch + width
-    y1, y2 = ARRAY_BOTTOM - RESISTOR_HEAD, ARRAY_BOTTOM + length + RESISTOR_HEAD
+    y1, y2 = y0 - RESISTOR_HEAD, y0 + length + RESISTOR_HEAD
     box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
     box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
     box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
 
-    # dummies at both ends, both heads on VSS
+    # dummies at both ends, both heads on one supply
     for x in (centres[0], centres[-1]):
         via1(x, bottom)
         via1(x, upper)
-        box("met2", x - 0.2, bottom, x + 0.2, upper)
-        box("met1", x - 0.25, 0, x + 0.25, bottom)
+        if tie == "VSS":
+            box("met2", x - 0.2, bottom, x + 0.2, upper)
+            box("met1", x - 0.25, 0, x + 0.25, bottom)
+        else:
+            box("met2", x - 0.2, bottom, x + 0.2, tie_y)
+            connect(tie, x, tie_y)
     return centres[1:-1], bottom, upper
 
 
@@ -317,36 +325,50 @@ def join(x1, x2, y):
     box("met1", x1, y - 0.5, x2, y + 0.5)
 
 
-def loads(x0):
-    """per folder the two loads interdigitated P N N P, then the cmref string"""
-    count = 4 * len(FOLDERS) + CMREF_SEGMENTS + 2
-    bars, bottom, upper = resistor_array(x0, LOAD_W, LOAD_L, count)
-    box("met1", bars[0] - LOAD_W / 2, VDD_RAIL - 0.3, bars[-1] + LOAD_W / 2, VDD_RAIL + 0.3)
-    label("met1", "VDD", bars[0], VDD_RAIL)
-    for f, (outp, outn, _) in enumerate(FOLDERS):
-        p1, n1, n2, p2 = bars[4 * f:4 * f + 4]
-        for x in (p1, n1):
-            box("met1", x - 0.3, upper, x + 0.3, VDD_RAIL)
-        join(n1, n2, bottom)
-        via1(p1, bottom - 0.5)
-        via1(p2, bottom - 0.5)
-        box("met2", p1, bottom - 0.7, p2, bottom - 0.3)
-        via1(n2, upper)
-        riser(outn, n2, upper)
-        via1(p2, upper)
-        riser(outp, p2, upper)
-    chain = bars[4 * len(FOLDERS):]
-    box("met1", chain[0] - 0.3, upper, chain[0] + 0.3, VDD_RAIL)
-    for i in range(len(chain) - 1):
-        join(chain[i], chain[i + 1], bottom if i % 2 == 0 else upper)
-    via1(chain[-1], upper)
-    riser("VCMD", chain[-1], upper)
-    return bars[-1] + LOAD_W / 2 + 1.0 + LOAD_W
+def track(net, x, y, low, high):
+    """met2 from a via1 at (x, y) to the nearest free riser track between low and high"""
+    choices = [t for t in free if low <= t <= high]
+    if not choices:
+        sys.exit(f"no free track for {net} near {x:.2f}")
+    target = min(choices, key=lambda t: abs(t - x))
+    free.remove(target)
+    via1(x, y)
+    box("met2", min(x, target) - 0.2, y - 0.2, max(x, target) + 0.2, y + 0.2)
+    connect(net, target, y)
 
 
-def ring(x0):
+def folder_loads(x0, y0, outp, outn, vdd_y):
+    """the two loads of one folder interdigitated P N N P between dummies"""
+    bars, bottom, upper = resistor_array(x0, y0, LOAD_W, LOAD_L, 6, "VDD", vdd_y)
+    p1, n1, n2, p2 = bars
+    for x in (p1, n1):
+        box("met1", x - 0.3, upper, x + 0.3, vdd_y)
+        via1(x, vdd_y)
+        connect("VDD", x, vdd_y)
+    join(n1, n2, bottom)
+    via1(p1, bottom - 0.5)
+    via1(p2, bottom - 0.5)
+    box("met2", p1, bottom - 0.7, p2, bottom - 0.3)
+    low, high = p1 - 1.0, p2 + 1.0
+    track(outn, n2, upper + 0.5, low, high)
+    track(outp, p2, upper - 0.5, low, high)
+    return x0 + 6 * (LOAD_W + RESISTOR_GAP) - RESISTOR_GAP
+
+
+def cmref_chain(x0):
+    """the cmref string from VDD to VCMD, a snake of equal bars"""
+    bars, bottom, upper = resistor_array(x0, ARRAY_BOTTOM, CMREF_W, CMREF_L, CMREF_SEGMENTS + 2, "VSS")
+    for i in range(len(bars) - 1):
+        join(bars[i], bars[i + 1], bottom if i % 2 == 0 else upper)
+    for x, net in ((bars[0], "VDD"), (bars[-1], "VCMD")):
+        via1(x, upper)
+        connect(net, x, upper)
+    return bars[-1] + CMREF_W / 2 + RESISTOR_GAP + CMREF_W
+
+
+def ring(x0, y0, vdd_y):
     """the 32 ring resistors as one snake, joints alternately at the bottom and the top"""
-    bars, bottom, upper = resistor_array(x0, RING_W, RING_L, len(RING) + 2)
+    bars, bottom, upper = resistor_array(x0, y0, RING_W, RING_L, len(RING) + 2, "VDD", vdd_y)
     for i in range(len(RING) - 1):
         node = RING[i + 1]
         y = upper if i % 2 == 0 else bottom
@@ -354,8 +376,7 @@ def ring(x0):
         xm = (bars[i] + bars[i + 1]) / 2
         label("met1", node, xm, y)
         if node in OUTPUTS:
-            via1(xm, y + 0.25)
-            riser(node, xm, y + 0.25)
+            track(node, xm, y + 0.25, xm - 3.5, xm + 3.5)
 
     # S0P closes the ring from the last bar back to the first
     wrap = bottom - 0.5
@@ -363,12 +384,13 @@ def ring(x0):
         via1(x, wrap)
     box("met2", bars[0], wrap - 0.2, bars[-1], wrap + 0.2)
     label("met1", "S0P", bars[0], bottom)
-    via1(bars[0], bottom + 0.25)
-    riser("S0P", bars[0], bottom + 0.25)
-    return bars[-1] + RING_W / 2 + 1.0 + RING_W
+    target = min((t for t in free if bars[0] <= t <= bars[-1]), key=lambda t: abs(t - bars[0]))
+    free.remove(target)
+    connect("S0P", target, wrap)
+    return bars[-1] + RING_W / 2 + RESISTOR_GAP + RING_W
 
 
-def decoupling(x0):
+def decoupling(x0, vcmd_y):
     """MIM from VCMD to VSS, the bottom plate on met3"""
     y0 = 2.0
     box("met3", x0 - 0.5, 0.2, x0 + DECOUPLE_W + 0.5, y0 + DECOUPLE_L + 0.5)
@@ -383,31 +405,41 @@ def decoupling(x0):
         via2(x, 0.5)
         via1(x, 0.5)
     xv = x0 + DECOUPLE_W / 2
-    line = OUTPUTS.index("VCMD")
-    y_line = bus_line(line)
-    box("met4", xv - 0.4, y0 + DECOUPLE_L - 0.2, xv + 0.4, y_line + 0.2)
-    via3(xv, y_line)
-    via2(xv, y_line)
-    risers.setdefault("VCMD", []).append((xv, y_line))
+    box("met4", xv - 0.4, y0 + DECOUPLE_L - 0.2, xv + 0.4, vcmd_y + 0.2)
+    via3(xv, vcmd_y)
+    via2(xv, vcmd_y)
+    connect("VCMD", xv, vcmd_y)
     return x0 + DECOUPLE_W + 0.5
 
 
-def bus_line(index):
-    return QUAD_BOTTOM + PAIR_W / PAIR_FINGERS + 3.0 + index * BUS_PITCH
+def shared_taps():
+    uses = [net for _, _, stages in FOLDERS for row in stages for net in row[:2]]
+    return [net for net in TAPS if uses.count(net) > 1]
 
 
-def buses():
-    nets = OUTPUTS + TAPS
-    for index, net in enumerate(nets):
-        if net not in risers:
+def line_y(index):
+    return LINE_BASE + index * LINE_PITCH
+
+
+def lines(vdd_y):
+    """one met2 line for each net with several connections, met3 risers to it from each"""
+    heights = {net: line_y(i) for i, net in enumerate(OUTPUTS + shared_taps())}
+    heights["VDD"] = vdd_y
+    for net in TAPS:
+        if net not in heights:
+            (x, y), = connections[net]
+            label("met2", net, x, y)
+    for net, y in heights.items():
+        if net not in connections:
             sys.exit(f"no connection to {net}")
-        y = bus_line(index)
-        xs = [x for x, _ in risers[net]]
-        x1, x2 = min(xs) - 0.2, max(xs) + 0.2
-        box("met2", x1, y - BUS_WIDTH / 2, x2, y + BUS_WIDTH / 2)
-        label("met2", net, x1 + 0.2, y)
-        for x, y0 in risers[net]:
+        xs = [x for x, _ in connections[net]]
+        x1, x2 = min(xs) - 0.3, max(xs) + 0.3
+        width = 0.6 if net == "VDD" else LINE_WIDTH
+        box("met2", x1, y - width / 2, x2, y + width / 2)
+        label("met2", net, x1 + 0.3, y)
+        for x, y0 in connections[net]:
             if abs(y0 - y) > 1e-6:
+                via2(x, y0)
                 box("met3", x - RISER_WIDTH / 2, min(y0, y) - 0.2, x + RISER_WIDTH / 2, max(y0, y) + 0.2)
                 via2(x, y)
 
@@ -436,6 +468,7 @@ def tap_strip(x):
 
 
 def main(path):
+    # stage row, the folders in order, then the cmref sink
     x = 0.0
     tap_strip(x - COLUMN_GAP / 2)
     for _, _, stages in FOLDERS:
@@ -443,15 +476,29 @@ def main(path):
             x = stage(x, pg, ng, outp, outn, tail_gate) + COLUMN_GAP
             tap_strip(x - COLUMN_GAP / 2)
     row_end = sink(x)
-    tap_strip(row_end + COLUMN_GAP / 2)
-    x = loads(row_end + ARRAY_GAP) + ARRAY_GAP
-    x = ring(x) + ARRAY_GAP
-    right = decoupling(x)
-    vss_rail(-0.5, right)
     box("met2", -0.5, NB_RAIL - 0.3, row_end, NB_RAIL + 0.3)
     label("met2", "NB", 0.0, NB_RAIL)
-    buses()
-    box("boundary", -1.0, -0.5, right + 0.5, bus_line(len(OUTPUTS) + len(TAPS)) + 0.5)
+
+    # loads and ring above the lines, the ring in the middle so that every folder output stays short
+    count = len(OUTPUTS) + len(shared_taps())
+    upper = line_y(count) + 1.0 + RESISTOR_HEAD + 0.5
+    vdd_y = upper + max(LOAD_L, RING_L) + RESISTOR_HEAD + 1.0
+    ring_width = (len(RING) + 2) * (RING_W + RESISTOR_GAP) - RESISTOR_GAP
+    group_width = 6 * (LOAD_W + RESISTOR_GAP) - RESISTOR_GAP
+    half = len(FOLDERS) // 2
+    start = (row_end - ring_width) / 2 - half * (group_width + ARRAY_GAP)
+    for outp, outn, _ in FOLDERS[:half]:
+        start = folder_loads(start, upper, outp, outn, vdd_y) + ARRAY_GAP
+    start = ring(start, upper, vdd_y) + ARRAY_GAP
+    for outp, outn, _ in FOLDERS[half:]:
+        start = folder_loads(start, upper, outp, outn, vdd_y) + ARRAY_GAP
+
+    # cmref string and its decoupling beside the row
+    x = cmref_chain(row_end + ARRAY_GAP) + ARRAY_GAP
+    right = decoupling(x, line_y(OUTPUTS.index("VCMD")))
+    vss_rail(-COLUMN_GAP, right)
+    lines(vdd_y)
+    box("boundary", -COLUMN_GAP - 0.5, -0.5, right + 0.5, vdd_y + 1.0)
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)
 
