@@ -4,7 +4,7 @@ CORNER ?= tt
 LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
 COSIM := build/logic/kawfold_cosim.vvp
 
-.PHONY: all converter sine static folder_ac refgen_loop logic logic-test logic-lint pytest signoff test clean
+.PHONY: all converter sine static folder_ac refgen_loop logic logic-test logic-lint layout layout-picture pytest signoff test clean
 
 all: converter
 
@@ -40,6 +40,14 @@ static: $(COSIM)
 
 folder_ac refgen_loop:
 	$(SIGNOFF) sim signoff/kawfold.toml $@ --corner $(CORNER)
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(PYTHON) layout/core.py $@
+
+layout-picture: build/gds/core.gds
+	$(PYTHON) layout/picture.py $< doc/core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
