@@ -3,10 +3,10 @@ import sys
 
 import klayout.db as db
 
-# device sizes
-PAIR_W = 36.0  # each side of a stage, drawn as fingers of the quad
+# device sizes, as in the schematic
+PAIR_W = 36.0
 PAIR_L = 0.35
-PAIR_FINGERS = 2  # per side, so a quad of ABBA
+PAIR_FINGERS = 2  # per side, so each pair is one quad A B B A
 TAIL_W = 6.0
 TAIL_L = 2.0
 TAIL_FINGERS = 1  # one finger keeps the schematic's model bin (5 to 7 um)
@@ -16,7 +16,7 @@ LOAD_W = 2.0
 LOAD_L = 10.0
 RING_W = 1.0
 RING_L = 15.0
-CMREF_W = 2.0
+CMREF_W = 2.0  # the same bars as the loads, which cmref copies
 CMREF_L = 10.0
 CMREF_SEGMENTS = 14
 DECOUPLE_W = 20.0
@@ -91,7 +91,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
-    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "boundary": (235, 4),
+    "met1.label": (68, 5), "met2.label": (69, 5), "boundary": (235, 4),
 }
 
 layout = db.Layout()
@@ -166,15 +166,14 @@ def source_drain(x, y1, y2):
 
 
 def fingers(x0, y0, width, length, count, dummies=False):
-    """diffusion under count gates, returning region and gate centres
-
-    With dummies, the end gates lie on field oxide just beyond the diffusion, so the poly pitch
-    holds to the outer gates and the dummies form no device for LVS to keep.
-    """
+    """diffusion under count gates, returning region and gate centres"""
     total = (count + 1) * SOURCE_DRAIN + count * length
     regions = [x0 + SOURCE_DRAIN / 2 + i * (SOURCE_DRAIN + length) for i in range(count + 1)]
     gates = [x0 + SOURCE_DRAIN + length / 2 + i * (SOURCE_DRAIN + length) for i in range(count)]
     x1, x2 = x0, x0 + total
+
+    # dummy gates lie on field oxide just past the diffusion, which keeps the poly pitch at the
+    # outer gates and forms no device, since LVS drops a dummy only when all its terminals are shorted
     if dummies:
         regions = regions[1:-1]
         x1, x2 = gates[0] + length / 2 + 0.075, gates[-1] - length / 2 - 0.075
@@ -185,7 +184,7 @@ def fingers(x0, y0, width, length, count, dummies=False):
     return regions, gates
 
 
-def tail_device(xc, gate_net, drain_net, width, length, count):
+def tail_device(xc, gate_net, width, length, count):
     """tail row device centred at xc, sources on VSS, gate contacts under the NB rail"""
     total = (count + 1) * SOURCE_DRAIN + count * length
     regions, gates = fingers(xc - total / 2, TAIL_BOTTOM, width, length, count)
@@ -236,7 +235,7 @@ def stage(x0, pg, ng, outp, outn, tail_gate):
     connect(pg, (side_a[0] + regions[1]) / 2, y_a)
     connect(ng, regions[-1] + 0.2, y_b)
 
-    # drains: A on the outer regions with the dummies, B in the middle
+    # drains, A outside and B in the middle
     middle = len(regions) // 2
     y_outer = quad_top - 0.6
     for x in (regions[0], regions[-1]):
@@ -256,7 +255,7 @@ def stage(x0, pg, ng, outp, outn, tail_gate):
     bar = QUAD_BOTTOM - 0.6
     for x in sources:
         box("met1", x - 0.16, bar, x + 0.16, QUAD_BOTTOM)
-    tail = tail_device((left + right) / 2, tail_gate, "TAIL", TAIL_W / TAIL_FINGERS, TAIL_L, TAIL_FINGERS)
+    tail = tail_device((left + right) / 2, tail_gate, TAIL_W / TAIL_FINGERS, TAIL_L, TAIL_FINGERS)
     drains = tail[1::2]
     for x in drains:
         box("met1", x - 0.16, TAIL_BOTTOM, x + 0.16, bar)
@@ -268,7 +267,7 @@ def stage(x0, pg, ng, outp, outn, tail_gate):
 def sink(x0):
     """cmref sink, a single finger in the tail row"""
     total = 2 * SOURCE_DRAIN + SINK_L
-    regions = tail_device(x0 + total / 2, "NB", "VCMD", SINK_W, SINK_L, 1)
+    regions = tail_device(x0 + total / 2, "NB", SINK_W, SINK_L, 1)
     box("met1", regions[1] - 0.16, TAIL_BOTTOM, regions[1] + 0.16, QUAD_BOTTOM)
     via1(regions[1], QUAD_BOTTOM)
     box("met2", regions[1] - 0.2, QUAD_BOTTOM - 0.2, regions[1] + 0.2, QUAD_BOTTOM + 1.0)
