@@ -84,3 +84,33 @@ Newton iterations on idle nodes
 
 A converter run stopped by the bench time-out
    The converter's 128-sample ramp and its ramp to twice full scale take about 2.2 us after reset. At the old tolerances a run at tt or ss_cold took about 26 minutes on a busy 8-core machine, and CI on two slower cores failed with SIGNOFF FAIL, most likely when signoff stopped a converter run at its 30-minute limit, since the same commit on 8 cores here ended in SIGNOFF OPEN. The tolerances above bring the run to about 8 minutes.
+
+Core layout
+-----------
+
+Dummy gates kept by LVS
+   Dummy gates that shared a quad's diffusion formed one extra device per folder output, which LVS kept because its drain and source lay on different nets. The dummies lie on field oxide 0.075 um past the diffusion, at the same poly pitch, and form no device.
+
+Model bins of split devices
+   The kit's nfet and pfet models change bin at a finger width of 7 um. A 6/2 tail of the first front end split into two fingers fell into the next bin down and cut the fold slope by 8 %. The 27/8 tails, the 13.5/8 bias sinks and the 6.75/8 cmref sinks are drawn as one finger each, and the 40/0.15 cascodes as four 10 um fingers, which stay in the schematic's bin.
+
+Latch-up between columns
+   With a substrate tap only along the VSS rail, the 18 um quads broke LU.2 (151 errors). Tap strips run between all columns of the stage row, beside the cascodes and between the bleed units in the n-well.
+
+Via2 cuts shrunk by snapping
+   Snapping each box edge to the 5 nm grid shrank 0.2 um via2 cuts at half-grid centres to 0.195 um. Centres are snapped first.
+
+Ring places of the folder outputs
+   A first draw of the cascoded front end joined the far ends of the delay resistors to ring places 0, 4, 8 and 12, and LVS found two extra resistor ends on S0P and the other delayed taps. The folder outputs F0 to F3 take those ring places, and S0, S4, S8 and S12 are only the far ends of the delays.
+
+Risers with no free place
+   With every riser on met3, a riser from the cascodes or loads that ended on a line below a stage riser's line found no free place over a 9 um column. Risers from the stage row stay on met3 and those from above run on met4, so that they meet only at their line ends, and the tap lines lie lowest.
+
+Contacts where a tap strip meets a bar
+   Tap strips that ran into a contacted tap bar put their contacts on top of the bar's, which broke licon.1, licon.2, li.5 and licon.7. A strip's contacts stop 0.2 um short of the bar.
+
+Risers of one net 0.22 um apart
+   Two risers of one net ending on one line 0.22 um apart broke m3.2, which holds within a net too. Risers of one net keep the same spacing unless they coincide.
+
+MIM plate pins
+   A bottom-plate pin that left on met4 came within 0.2 um of the top plate (m4.5ab, capm.5). The bottom plate leaves on met3 below the capm, and the top plate down a met4 tongue beside it.
