@@ -4,7 +4,7 @@ CORNER ?= tt
 LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
 COSIM := build/logic/kawfold_cosim.vvp
 
-.PHONY: all converter sine static folder_ac refgen_loop crossings logic logic-test logic-lint pytest signoff test clean
+.PHONY: all converter sine static folder_ac refgen_loop crossings logic logic-test logic-lint layout layout-picture pytest signoff test clean
 
 all: converter
 
@@ -51,6 +51,14 @@ crossings: $(COSIM)
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner; \
 	  done; \
 	done
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(PYTHON) layout/core.py $@
+
+layout-picture: build/gds/core.gds
+	$(PYTHON) layout/picture.py $< doc/core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
