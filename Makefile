@@ -45,12 +45,13 @@ folder_ac refgen_loop:
 CROSSING_BENCHES ?= core trim folder_ac refgen_loop
 CROSSING_CORNERS ?= ff_hot_low_supply ss_cold_low_rc ss_hot_low_rc ff_hot_high_rc
 
-crossings: $(COSIM)
-	set -e; for bench in $(CROSSING_BENCHES); do \
+# a missed row does not stop the other runs, and the target fails at the end
+crossings: $(COSIM) build/gds/core.gds
+	status=0; for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSING_CORNERS); do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner || status=1; \
 	  done; \
-	done
+	done; exit $$status
 
 layout: build/gds/core.gds
 
@@ -63,7 +64,7 @@ layout-picture: build/gds/core.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) build/gds/core.gds
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config; \

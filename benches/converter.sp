@@ -1,5 +1,5 @@
 Kawfold converter: calibration, a 128-sample ramp, then a ramp to twice full scale and back
-.include ../cells/folder.sp
+.include ../cells/stage.sp
 .include ../cells/core.sp
 .include ../cells/coarse.sp
 .include ../cells/fine.sp

@@ -1,5 +1,4 @@
 Kawfold core: zero crossings of the sixteen fold signals on a slow triangle of the differential input
-.include ../cells/folder.sp
 .include ../cells/core.sp
 
 .param vcm=1.0

@@ -1,5 +1,5 @@
 Kawfold folder and ring bandwidth and delay at zero crossings of every interpolation position and both ends
-.include ../cells/folder.sp
+.include ../cells/stage.sp
 .include ../cells/core.sp
 .include ../cells/coarse.sp
 .include ../cells/fine.sp

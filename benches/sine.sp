@@ -1,5 +1,5 @@
 Kawfold sine: calibration, then 128 samples of a coherent full-scale sine
-.include ../cells/folder.sp
+.include ../cells/stage.sp
 .include ../cells/core.sp
 .include ../cells/coarse.sp
 .include ../cells/fine.sp

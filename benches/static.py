@@ -51,8 +51,6 @@ def sweep_deck(header, netlist):
     n_taps = " ".join(f"N{k}" for k in range(26))
     folds = " ".join(f"s{i}" for i in range(FINE))
     lines = ["* static bench: zero crossings of the core", *platform(header, netlist),
-             f'.include "{ROOT}/cells/folder.sp"',
-             f'.include "{ROOT}/cells/core.sp"',
              f"vvd vd 0 pwl({pwl(SWEEP, 1)})",
              "bsp sp 0 v=1.0+v(vd)/2",
              "bsn sn 0 v=1.0-v(vd)/2",
@@ -102,7 +100,7 @@ def trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=PRETRIM, re
     # with the same frozen codes
     lines = [f"* {title}", *platform(header, netlist),
              ".option bypass=1",
-             f'.include "{ROOT}/cells/fine.sp"', cosim,
+             f'.include "{ROOT}/cells/fine.sp"', f'.include "{ROOT}/cells/cmref.sp"', cosim,
              "xcmref VDD VSS NB VCMD cmref",
              "vclk clock_source 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)",
              "rclk clock_source CLK 50",

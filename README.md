@@ -1,6 +1,8 @@
 # Kawfold
 
-Kawfold is a 6-bit, 100 MS/s folding and interpolating ADC for the 1.8 V domain of SKY130. Four folders with a folding factor of 4 and a resistive interpolation ring by 4 give sixteen fold signals, which sixteen zero-crossing detectors turn into a cyclic thermometer code. Three coarse comparators give the two coarse bits. After every reset the detectors short their inputs and trim their own offsets with a 4-bit gate-capacitor trim, under a start-up search in the logic. The full scale is 0.8 V differential (12.5 mV a code) about a 1.0 V common mode, set by VREF = 0.625 V through a ratio of identical resistors.
+Kawfold is a 6-bit, 100 MS/s folding and interpolating ADC for the 1.8 V domain of SKY130. Four folders with a folding factor of 4 and a resistive interpolation ring by 4 give sixteen fold signals, which sixteen zero-crossing detectors turn into a cyclic thermometer code. Three coarse comparators give the two coarse bits, and two over-range comparators just beyond the range ends make the logic read 0 below and 63 above the range. After every reset the detectors short their inputs and trim their own offsets with a 4-bit capacitor trim on the latch's integration nodes, under a start-up search in the logic. The full scale is 0.8 V differential (12.5 mV a code) about a 1.0 V common mode, set by VREF = 0.625 V through a ratio of identical resistors.
+
+Each input drives its own cascoded resistor string. Series resistors on the near taps give every crossing nearly the delay of the farthest one, which keeps the dynamic error of a full-scale sine small. In each folder the pairs' drains meet at a common-gate cascode, with bleed sources at its source, so that the load sees one small drain. The core (folders, ring and cmref) is drawn by `layout/core.py` and every bench simulates its extracted netlist.
 
 ```
              +--------+   taps P0..P25    +---------------------+  S0..S15   +-----------------+  FINE[15:0]
@@ -18,28 +20,35 @@ Kawfold is a 6-bit, 100 MS/s folding and interpolating ADC for the 1.8 V domain 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in the run of `signoff run signoff/kawfold.toml` that `.ci/run` made on a clean clone, pinned to two cores, at the corner named. That run of `.ci/run` took 1131 s (18.9 minutes). The previous landing's CI run took 6373 s and failed, and the same code took 3011 s in a clean clone pinned to two cores here, which scales to about 40 minutes in CI for this code (an estimate from the ratio of the two runs, not a measurement). The model and the layout are not built yet, so no figure comes from them.
+The figures below come from single-bench runs of this revision (`signoff sim signoff/kawfold.toml BENCH --corner CORNER`, fixed seeds), each marked with its source: the schematic of every block, or the extracted core (capacitance only) with the other blocks' schematics. The CI run that ends this revision simulates the extracted core at every corner, and its log holds each row's figure. The model is not built, so no figure comes from it.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| conversion_typical: ramp samples more than 1 LSB off | 0 | 0 of 128 | tt |
-| conversion | 0 | 0 at every corner | tt, ss_cold, ss_hot, ff_hot |
-| missing_codes on the 128-sample ramp | 0 | 0 at every corner | tt, ss_cold, ss_hot, ff_hot |
-| calibration_time after reset release | 800 ns at most | 260.55 to 260.75 ns | tt, ss_cold, ss_hot, ff_hot |
-| power at 100 MS/s (VDD, VREF and IBIAS) | 6 mW at most | 4.08 mW | tt |
-| residual_offset at the detector input | within 3 mV | -1.77 to +1.73 mV | 8 samples at each corner |
-| pretrim_offset (printed only) | none | -6.25 to +6.25 mV | 8 samples at each corner |
-| dnl from the core's crossings and the residuals | within 0.5 LSB | -0.452 to +0.555 LSB, unmet at ff_hot (sample 1); -0.278 to +0.355 LSB at the other corners | 8 samples at each corner |
-| bandwidth of folders and ring at transitions 2, 34 and 62 | 200 MHz at least | 92.4 MHz (ss_cold), 79.2 MHz (ss_hot), both at transitions 2 and 62, unmet | ss_cold, ss_hot |
-| refgen_stability, phase margin of the reference loop | 60 degrees at least | 75.8 to 80.7 degrees | tt, ss_cold, ss_hot, ff_hot |
-| capture_setup, FINE and COARSE steady before the falling CLKD edge (project row) | 1 ns at least | 3.13 to 3.42 ns | tt, ss_cold, ss_hot, ff_hot |
-| capture_hold, FINE and COARSE steady after the falling CLKD edge (project row) | 1 ns at least | 5.33 to 5.54 ns | tt, ss_cold, ss_hot, ff_hot |
-| sndr, sndr_45mhz, model_agreement | | not run, the model is not built | |
-| logic_bench, logic_reset, logic slack and routing | | not run, not built | |
+| Row | Limit | Result | Corners | Source |
+|---|---|---|---|---|
+| conversion, missing_codes on the 128-sample ramp | 0 | 0 and 0 | tt, ss_cold, ss_hot, ff_hot | schematic |
+| calibration_time after reset release | 800 ns at most | 260.6 to 260.7 ns | tt, ss_cold, ss_hot, ff_hot | schematic |
+| power at 100 MS/s from VDD, VREF and IBIAS | 6 mW at most | 5.19 mW | tt | schematic |
+| residual_offset at the detector input | within 3 mV | -0.90 to +1.15 mV at tt, ss_hot and ff_hot; -3.23 to +2.90 mV at ss_cold, unmet | 8 samples at each corner | schematic |
+| pretrim_offset (printed only) | none | -5.0 to +3.75 mV, sigma 1.83 to 1.92 mV | 8 samples at each corner | schematic |
+| dnl from the core's crossings and the residuals | within 0.5 LSB | -0.18 to +0.23 LSB | 8 samples at each corner | schematic |
+| bandwidth at transitions 2, 34, 35, 36, 37 and 62 | 200 MHz at least | 102.5 MHz at ss_cold and 91.3 MHz at ss_hot (schematic); 86.9 MHz at ss_hot (extracted), unmet | ss_cold, ss_hot | both |
+| refgen_stability, phase margin of the reference loop | 60 degrees at least | 77.7 to 79.1 degrees | tt, ss_cold, ss_hot, ff_hot | schematic |
+| core_error, greatest systematic crossing error (project) | 0.25 LSB at most | 0.13 to 0.19 LSB (schematic); 0.14 LSB at tt (extracted) | tt, ss_cold, ss_hot, ff_hot | both |
+| fold_slope at the detector inputs (project) | 0.8 V/V at least | 1.01 V/V at ff_hot to 2.22 V/V at ss_cold (schematic); 1.57 V/V at tt (extracted) | tt, ss_cold, ss_hot, ff_hot | both |
+| sine_sndr, 10.16 MHz full-scale sine, 128 samples (project) | 33 dB at least | 37.15 dB at tt, 36.12 dB at ss_cold, 38.04 dB at ss_hot, 37.15 dB at ff_hot | tt in CI, the others by `make sine` | schematic |
+| overrange, ramp to twice full scale and back (project) | 0 samples | 0 at tt, ss_cold and ff_hot; 8 in-range samples 2 codes late at ss_hot, unmet | tt, ss_cold, ss_hot, ff_hot | schematic |
+| trim_step (project) | 1.2 to 2.0 mV | 1.51 to 1.57 mV at tt, 1.22 to 1.24 at ss_cold, 1.74 to 1.80 at ss_hot, 1.87 to 2.00 at ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic |
+| trim_range, in sigma of the budgeted 2 mV (project) | 4.5 at least each way | 4.45 the positive way at ss_cold, unmet; 5.58 to 7.42 elsewhere | tt, ss_cold, ss_hot, ff_hot | schematic |
+| trim_order, static_cal_fault, converter_cal_fault (project) | 0 | 0 | tt, ss_cold, ss_hot, ff_hot | schematic |
+| capture_setup and capture_hold (project) | 1 ns at least | 3.2 ns or more and 5.3 ns or more | tt, ss_cold, ss_hot, ff_hot | schematic |
+| crossing_34 on the core alone (`signoff/core.toml`) | within 0.25 LSB | 0.0009 to 0.0013 LSB | tt, ss_hot, ff_hot | extracted |
+| sndr, sndr_45mhz, model_agreement | | not run, the model is not built | | |
+| logic_bench, logic_reset, logic slack and routing | | not run, not built | | |
 
-The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The budgets of the plan that are not rows of the specification were measured on the schematic of each block alone, in design runs whose benches the project does not keep. The detector's trim step is 1.53 mV at tt but 0.67 mV at ss_cold and about 2.9 to 3.2 mV at ff_hot, against 1.2 to 2.0 mV, and its pre-trim sigma is 2.4 mV against 2 mV. The fold's tanh is 8.5 LSB wide at ss_hot against 7 LSB, and the fold slope at the detector inputs is 0.61 V/V at ff_hot against 0.8 V/V (from the static bench's crossings). Each is described in `doc/design_notes.rst`.
+The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The extracted core adds about 0.2 ns of delay and lowers the bandwidth by 3 to 4 % against its schematic. The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures, and `doc/design_review.rst` names the run that covers each review finding.
 
-The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures.
+![Drawn core](doc/core_layout.png)
+
+The drawn core measures about 500 by 135 um. The stage row holds the thirty stages as common-centroid quads with dummies, the loads and the ring sit above it with dummy bars at each end, and the bleed sources share one n-well along the top. `signoff run signoff/core.toml` checks it in DRC and LVS and simulates its extracted netlist alone.
 
 ## Commands
 
@@ -51,20 +60,21 @@ The tests run the measurement code's own tests and then `signoff run` on every c
 
     make test
 
-`make static`, `make folder_ac` and `make refgen_loop` run one bench at one corner (`CORNER=ss_hot`, for example). `make logic-test` runs the logic's Icarus testbench.
+`make static`, `make sine`, `make folder_ac` and `make refgen_loop` run one bench at one corner (`CORNER=ss_hot`, for example). `make layout` draws the core into `build/gds/core.gds`, and `make layout-picture` draws its picture. `make crossings` runs the block benches at the corners where the specification's ranges cross, outside CI. `make logic-test` runs the logic's Icarus testbench.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification from the project's own benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Besides it, the benches need ngspice 45 with its d_cosim code model, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and Python with NumPy, SciPy and pytest (`.ci/run` installs the last two from PyPI).
+The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification from the project's own benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Besides it, the benches need ngspice 45 with its d_cosim code model, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Magic and Netgen (which `signoff` runs for the drawn core), and Python with NumPy, SciPy, pytest and klayout (`.ci/run` installs the last three from PyPI).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block; `fine.sp` is the bank of sixteen detectors with their trim wiring, `kawfold.sp` the analog top |
-| benches/ | ngspice decks, the static bench's script and the logic's co-simulation bridges |
+| benches/ | ngspice decks, the static and trim benches' scripts, the logic's co-simulation bridges and the crossing corners |
 | rtl/, tb/ | SystemVerilog logic and its Icarus testbench |
 | kawfold/ | Python measurement code |
-| signoff/ | the sign-off configuration, the copied limits file and the pending list |
-| tests/ | pytest tests and their cases |
-| doc/ | design review and design notes |
+| layout/ | the klayout.db script that draws the core, and its picture |
+| signoff/ | the sign-off configurations of the converter and the drawn core, the copied limits file and the pending list |
+| tests/ | pytest tests, their cases and the planted faults |
+| doc/ | design review, design notes and the layout picture |
