@@ -156,3 +156,9 @@ Risers of one net 0.22 um apart
 
 MIM plate pins
    A bottom-plate pin that left on met4 came within 0.2 um of the top plate (m4.5ab, capm.5). The bottom plate leaves on met3 below the capm, and the top plate down a met4 tongue beside it.
+
+KLU on the extracted core
+   On the extracted core, a 60 ns part of the converter run took 20.5 Newton iterations a time point and 152 s, against 4.3 iterations and 13 s on the schematic. Removing every wiring capacitor made it worse, and merging the split fingers of either the pairs or the cascodes back into one device each restored the schematic's pace, as did keeping the fingers and leaving KLU for ngspice's default sparse solver (548 time points, 2269 iterations, 33 s). Drawing the cascodes in two fingers instead of four did not help. Every run now uses the default solver, which on the schematic had taken about twice KLU's time.
+
+Crossing runs that stopped at the first miss
+   ``make crossings`` stopped at the first run whose row was missed, since ``signoff sim`` then exits with an error, so the bandwidth miss at the first corner ended the loop. Each run now has its own folder, and the target fails at the end if any run did.

@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
      - The drawn core sat only in a configuration of kind models, which runs no DRC, LVS or extraction.
      - minor
      - The core will get its own configuration of kind analog, ``signoff/core.toml``.
-     - signoff run on core.toml once the core is drawn
+     - ``signoff run signoff/core.toml``: DRC, LVS, the core-alone row and the planted swapped stage outputs, which LVS catches. A missing dummy cannot be a planted fault, because LVS drops dummies whose terminals share one net and the gate dummies form no device.
    * - 15
      - Each folder holds more pairs than the four that the specification names.
      - minor
@@ -115,12 +115,12 @@ A second reading of the plan and the specification raised three more cases, and 
      - A crossing near either end of the range is fed from taps about 7.5 string segments from the inputs, so its string delay is several times that of a mid-scale crossing. A bandwidth bench at mid-scale alone hides the worst case.
      - serious
      - folder_ac runs at transitions 2, 34 and 62 and prints all three figures, so the lowest one is judged. The string and folder rebudget is open with the bandwidth row.
-     - folder_ac (bandwidth) at ss_cold and ss_hot
+     - folder_ac (bandwidth and delay) at six transitions at ss_cold and ss_hot
    * - 18
      - Without mismatch every detector freezes at the same code, so swapped trim nibbles or a reversed bit order between the logic and the detectors would pass the converter bench, and a static bench with its own wiring would not see them.
      - serious
      - The sixteen detectors with their TRIM and FINE wiring are one subcircuit (``fine``), used by the analog top, the static bench and folder_ac. The static bench trims it through the RTL in d_cosim with mismatch on.
-     - static bench (residual_offset, dnl) at every corner; fault_trim_bit once written
+     - static bench (residual_offset, dnl) at every corner; trim bench (trim_order) at every corner, which catches the planted swapped trim nibbles of detectors 3 and 4
 
 Review of the first cut
 -----------------------
