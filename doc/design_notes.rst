@@ -158,7 +158,10 @@ MIM plate pins
    A bottom-plate pin that left on met4 came within 0.2 um of the top plate (m4.5ab, capm.5). The bottom plate leaves on met3 below the capm, and the top plate down a met4 tongue beside it.
 
 KLU on the extracted core
-   On the extracted core, a 60 ns part of the converter run took 20.5 Newton iterations a time point and 152 s, against 4.3 iterations and 13 s on the schematic. Removing every wiring capacitor made it worse, and merging the split fingers of either the pairs or the cascodes back into one device each restored the schematic's pace, as did keeping the fingers and leaving KLU for ngspice's default sparse solver (548 time points, 2269 iterations, 33 s). Drawing the cascodes in two fingers instead of four did not help. Every run now uses the default solver, which on the schematic had taken about twice KLU's time.
+   On the extracted core, a 60 ns part of the converter run took 20.5 Newton iterations a time point and 152 s, against 4.3 iterations and 13 s on the schematic. Removing every wiring capacitor made it worse, and merging the split fingers of either the pairs or the cascodes back into one device each restored the schematic's pace, as did keeping the fingers and leaving KLU for ngspice's default sparse solver (548 time points, 2269 iterations, 33 s). Drawing the cascodes in two fingers instead of four did not help. Every run now uses the default solver, which on the schematic had taken about twice KLU's time, except the detector decks of the static and trim benches, which hold no core and keep KLU with the same frozen codes. The solvers also disagree in AC: folder_ac on the extracted core at tt gave 92.3 to 104.9 MHz and 2.73 to 2.78 ns with KLU and 114.5 to 130.3 MHz and 2.52 to 2.56 ns without it. Which one is right was not checked against a third solver, and the bandwidths quoted before this change came from KLU runs.
 
 Crossing runs that stopped at the first miss
    ``make crossings`` stopped at the first run whose row was missed, since ``signoff sim`` then exits with an error, so the bandwidth miss at the first corner ended the loop. Each run now has its own folder, and the target fails at the end if any run did.
+
+CI time on the extracted core
+   The clean-clone run of ``.ci/run`` at commit e0c7154 on 8 busy cores took about 41 minutes, and its decks printed 202 CPU-minutes of ngspice analysis: converter 89.2, static 75.7, sine 16.9, folder_ac 10.2, trim 8.9 and core 0.9, before parsing and the planted faults. That is above the 150 CPU-minutes that CI on two cores allows for. Leaving KLU, which the extracted core needs, roughly doubled the converter and the static sweep, and the trim deck's return to KLU recovered part of it. The cut that remains open is a faster solver set-up for the extracted core, for example merged fingers in the extracted netlist, which matched the schematic's pace with KLU.

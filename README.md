@@ -20,31 +20,42 @@ Each input drives its own cascoded resistor string. Series resistors on the near
 
 ## Results
 
-The figures below come from single-bench runs of this revision (`signoff sim signoff/kawfold.toml BENCH --corner CORNER`, fixed seeds), each marked with its source: the schematic of every block, or the extracted core (capacitance only) with the other blocks' schematics. The CI run that ends this revision simulates the extracted core at every corner, and its log holds each row's figure. The model is not built, so no figure comes from it.
+The figures below come from the run of `.ci/run` on a clean clone of commit e0c7154 (8 cores, an empty HOME), where every bench simulates the extracted core (capacitance only) with the other blocks' schematics, at the corners named. The sine at the corners other than tt comes from `make sine` runs on the schematic core before it was drawn. The model is not built, so no figure comes from it.
 
-| Row | Limit | Result | Corners | Source |
-|---|---|---|---|---|
-| conversion, missing_codes on the 128-sample ramp | 0 | 0 and 0 | tt, ss_cold, ss_hot, ff_hot | schematic |
-| calibration_time after reset release | 800 ns at most | 260.6 to 260.7 ns | tt, ss_cold, ss_hot, ff_hot | schematic |
-| power at 100 MS/s from VDD, VREF and IBIAS | 6 mW at most | 5.19 mW | tt | schematic |
-| residual_offset at the detector input | within 3 mV | -0.90 to +1.15 mV at tt, ss_hot and ff_hot; -3.23 to +2.90 mV at ss_cold, unmet | 8 samples at each corner | schematic |
-| pretrim_offset (printed only) | none | -5.0 to +3.75 mV, sigma 1.83 to 1.92 mV | 8 samples at each corner | schematic |
-| dnl from the core's crossings and the residuals | within 0.5 LSB | -0.18 to +0.23 LSB | 8 samples at each corner | schematic |
-| bandwidth at transitions 2, 34, 35, 36, 37 and 62 | 200 MHz at least | 102.5 MHz at ss_cold and 91.3 MHz at ss_hot (schematic); 86.9 MHz at ss_hot (extracted), unmet | ss_cold, ss_hot | both |
-| refgen_stability, phase margin of the reference loop | 60 degrees at least | 77.7 to 79.1 degrees | tt, ss_cold, ss_hot, ff_hot | schematic |
-| core_error, greatest systematic crossing error (project) | 0.25 LSB at most | 0.13 to 0.19 LSB (schematic); 0.14 LSB at tt (extracted) | tt, ss_cold, ss_hot, ff_hot | both |
-| fold_slope at the detector inputs (project) | 0.8 V/V at least | 1.01 V/V at ff_hot to 2.22 V/V at ss_cold (schematic); 1.57 V/V at tt (extracted) | tt, ss_cold, ss_hot, ff_hot | both |
-| sine_sndr, 10.16 MHz full-scale sine, 128 samples (project) | 33 dB at least | 37.15 dB at tt, 36.12 dB at ss_cold, 38.04 dB at ss_hot, 37.15 dB at ff_hot | tt in CI, the others by `make sine` | schematic |
-| overrange, ramp to twice full scale and back (project) | 0 samples | 0 at tt, ss_cold and ff_hot; 8 in-range samples 2 codes late at ss_hot, unmet | tt, ss_cold, ss_hot, ff_hot | schematic |
-| trim_step (project) | 1.2 to 2.0 mV | 1.51 to 1.57 mV at tt, 1.22 to 1.24 at ss_cold, 1.74 to 1.80 at ss_hot, 1.87 to 2.00 at ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic |
-| trim_range, in sigma of the budgeted 2 mV (project) | 4.5 at least each way | 4.45 the positive way at ss_cold, unmet; 5.58 to 7.42 elsewhere | tt, ss_cold, ss_hot, ff_hot | schematic |
-| trim_order, static_cal_fault, converter_cal_fault (project) | 0 | 0 | tt, ss_cold, ss_hot, ff_hot | schematic |
-| capture_setup and capture_hold (project) | 1 ns at least | 3.2 ns or more and 5.3 ns or more | tt, ss_cold, ss_hot, ff_hot | schematic |
-| crossing_34 on the core alone (`signoff/core.toml`) | within 0.25 LSB | 0.0009 to 0.0013 LSB | tt, ss_hot, ff_hot | extracted |
-| sndr, sndr_45mhz, model_agreement | | not run, the model is not built | | |
-| logic_bench, logic_reset, logic slack and routing | | not run, not built | | |
+| Row | Limit | Result | Corners |
+|---|---|---|---|
+| conversion, missing_codes on the 128-sample ramp | 0 | 0 and 0 | tt, ss_cold, ss_hot, ff_hot |
+| calibration_time after reset release | 800 ns at most | 260.6 to 260.7 ns | tt, ss_cold, ss_hot, ff_hot |
+| power at 100 MS/s from VDD, VREF and IBIAS | 6 mW at most | 5.15 mW | tt |
+| residual_offset at the detector input | within 3 mV | -0.90 to +1.15 mV at tt, ss_hot and ff_hot; -3.23 to +2.90 mV at ss_cold, unmet | 8 samples at each corner |
+| pretrim_offset (printed only) | none | -5.0 to +3.75 mV | 8 samples at each corner |
+| dnl from the core's crossings and the residuals | within 0.5 LSB | -0.22 to +0.28 LSB | 8 samples at each corner |
+| bandwidth at transitions 2, 34, 35, 36, 37 and 62 | 200 MHz at least | 98.9 to 106.2 MHz at ss_cold and 97.9 to 113.1 MHz at ss_hot, unmet | ss_cold, ss_hot |
+| refgen_stability, phase margin of the reference loop | 60 degrees at least | 77.7 to 79.1 degrees | tt, ss_cold, ss_hot, ff_hot |
+| core_error, greatest systematic crossing error (project) | 0.25 LSB at most | 0.13 to 0.19 LSB | tt, ss_cold, ss_hot, ff_hot |
+| fold_slope at the detector inputs (project) | 0.8 V/V at least | 1.01 V/V at ff_hot to 2.22 V/V at ss_cold | tt, ss_cold, ss_hot, ff_hot |
+| sine_sndr, 10.16 MHz full-scale sine, 128 samples (project) | 33 dB at least | 37.59 dB at tt; 36.12 dB at ss_cold, 38.04 dB at ss_hot and 37.15 dB at ff_hot on the schematic | tt in CI, the others by `make sine` |
+| overrange, ramp to twice full scale and back (project) | 0 samples | 0 at tt, ss_cold and ff_hot; 4 in-range samples late at ss_hot, unmet | tt, ss_cold, ss_hot, ff_hot |
+| trim_step (project) | 1.2 to 2.0 mV | 1.53 to 1.58 mV at tt, 1.53 to 1.69 at ss_cold, 1.81 to 1.88 at ss_hot, 1.80 to 1.85 at ff_hot | tt, ss_cold, ss_hot, ff_hot |
+| trim_range, in sigma of the budgeted 2 mV (project) | 4.5 at least each way | 5.64 to 7.13 | tt, ss_cold, ss_hot, ff_hot |
+| trim_order, static_cal_fault, converter_cal_fault (project) | 0 | 0 | tt, ss_cold, ss_hot, ff_hot |
+| capture_setup and capture_hold (project) | 1 ns at least | 3.45 to 4.01 ns and 5.41 to 5.62 ns | tt, ss_cold, ss_hot, ff_hot |
+| crossing_34 on the core alone (`signoff/core.toml`) | within 0.25 LSB | 0.0009 to 0.0013 LSB | tt, ss_hot, ff_hot |
+| sndr, sndr_45mhz, model_agreement | | not run, the model is not built | |
+| logic_bench, logic_reset, logic slack and routing | | not run, not built | |
 
-The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The extracted core adds about 0.2 ns of delay and lowers the bandwidth by 3 to 4 % against its schematic. The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures, and `doc/design_review.rst` names the run that covers each review finding.
+The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures, and `doc/design_review.rst` names the run that covers each review finding. In that run `signoff/core.toml` ended in SIGNOFF PASS. The run of `signoff/kawfold.toml` took 2212 s of wall time for its rows on 8 busy cores and listed the trim range row of `signoff/pending` as met, so that row was removed after the run.
+
+### Crossing runs
+
+`make crossings` ran each block's shortest bench once, outside CI, where the specification's ranges cross: ss at 1.71 V with low resistors and capacitors at -40 C and 105 C, and ff at 105 C with high resistors and capacitors at 1.71 V and 1.89 V (the corners of `benches/crossings.toml`). The core and trim benches and folder_ac at ff_hot_low_supply ran on the schematic core with KLU, the other folder_ac and refgen_loop runs on the extracted core without it. No block stopped working, and every row that its bench prints was met except the bandwidth, which misses at every corner as it does at the specification's corners.
+
+| Corner | core_error, LSB | fold_slope, V/V | trim_step, mV | trim_range, sigma | bandwidth, MHz | delay, ns | phase margin, degrees |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | 0.119 | 1.67 | 1.37 to 1.43 | 5.02 to 5.39 | 105.5 to 122.3 | 2.31 to 2.53 | 77.0 |
+| ss_hot_low_rc | 0.188 | 1.01 | 1.75 to 1.85 | 6.43 to 6.88 | 95.8 to 118.1 | 2.67 to 2.95 | 77.9 |
+| ff_hot_low_supply | 0.196 | 1.35 | 1.70 to 1.77 | 6.26 to 6.68 | 105.7 to 116.1 | 2.61 to 2.73 | 79.5 |
+| ff_hot_high_rc | 0.182 | 1.35 | 1.75 to 1.80 | 6.45 to 6.92 | 112.5 to 123.9 | 2.64 to 2.75 | 79.4 |
 
 ![Drawn core](doc/core_layout.png)
 
