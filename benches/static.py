@@ -15,6 +15,7 @@ from kawfold.static import FINE, offsets, referred_levels, transition_levels  # 
 from kawfold.trim import codes_of  # noqa: E402
 
 PERIOD = 10e-9
+TRIMS = [f"trim{bit}" for bit in range(4 * FINE)]
 PRETRIM = (20e-9, 16, 10e-3)
 RELEASE = 0.21e-6
 SEARCH = 0.42e-6
@@ -175,6 +176,12 @@ def cal_fault(table, vdd, done):
     return int(np.interp(done + PERIOD, table["time"], table["calfault"]) > vdd / 2)
 
 
+def frozen_codes(table, vdd, done):
+    """Each detector's trim code one period after cal_done, from the saved trim levels."""
+    levels = np.array([np.interp(done + PERIOD, table["time"], table[name]) > vdd / 2 for name in TRIMS])
+    return codes_of(levels.reshape(FINE, 4))
+
+
 def main():
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -182,8 +189,7 @@ def main():
     # The core's operating point takes hundreds of iterations a point under ngbehavior=hsa, so its crossings
     # come from a slow triangle of vd instead of a DC sweep, and the two ramps' levels are averaged to cancel the lag.
     simulate(folder, "sweep", sweep_deck(header, netlist))
-    trims = [f"trim{bit}" for bit in range(4 * FINE)]
-    simulate(folder, "trim", trim_deck(folder, header, netlist, vdd, saves=trims))
+    simulate(folder, "trim", trim_deck(folder, header, netlist, vdd, saves=TRIMS))
 
     sweep = read_table(folder / "sweep.txt", ["time", "sweep"] + [f"s{i}" for i in range(FINE)], least_rows=1500)
     ramps = []
@@ -193,7 +199,7 @@ def main():
         ramps.append(transition_levels(sweep["sweep"][window][order], [sweep[f"s{i}"][window][order] for i in range(FINE)]))
     (rising, rising_slopes), (falling, falling_slopes) = ramps
     levels, slopes = (rising + falling) / 2, (rising_slopes + falling_slopes) / 2
-    names = ["time", "clock", "ramp", "cal", "caldone", "calfault"] + [f"fine{i}" for i in range(FINE)] + trims
+    names = ["time", "clock", "ramp", "cal", "caldone", "calfault"] + [f"fine{i}" for i in range(FINE)] + TRIMS
     table = read_table(folder / "trim.txt", names, least_rows=1000)
     pretrim = offsets(*decisions(table, vdd, PRETRIM[0], PRETRIM[1]))
     done = crossings(table["time"], table["caldone"], vdd / 2)
@@ -201,8 +207,7 @@ def main():
         raise MeasurementError("the start-up search did not finish")
     residual = offsets(*decisions(table, vdd, done[0] + RESIDUAL[0], RESIDUAL[1]))
     fault = cal_fault(table, vdd, done[0])
-    trim_bits = np.array([np.interp(done[0] + PERIOD, table["time"], table[name]) > vdd / 2 for name in trims])
-    codes = codes_of(trim_bits.reshape(FINE, 4))
+    codes = frozen_codes(table, vdd, done[0])
 
     print("transition  level/LSB  error/LSB  slope  lag/LSB")
     for transition, (level, slope, lag) in enumerate(zip(levels, slopes, (rising - falling) / 2), 1):

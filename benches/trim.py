@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from kawfold.measure import MeasurementError, crossings, read_table  # noqa: E402
 from kawfold.static import offsets  # noqa: E402
-from kawfold.trim import FINE, codes_of, known_offsets, out_of_order, steps, transfer, trim_points, trim_range  # noqa: E402
-from static import PERIOD, decisions, simulate, trim_deck  # noqa: E402
+from kawfold.trim import FINE, known_offsets, out_of_order, steps, transfer, trim_points, trim_range  # noqa: E402
+from static import TRIMS, decisions, frozen_codes, simulate, trim_deck  # noqa: E402
 
 RELEASE = 30e-9
 RESIDUAL = (30e-9, 48, 1.5e-3)
@@ -28,19 +28,16 @@ def main():
     for i in range(FINE):
         device = f"@m.xfine.xdetector{i}.xprein.msky130_fd_pr__nfet_01v8[delvto]"
         alters += [f"let kit{i} = {device}", f"alter {device} = kit{i} + {given[i]:.6g}"]
-    trims = [f"trim{bit}" for bit in range(4 * FINE)]
     simulate(folder, "trim", trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=None,
-                                       residual=RESIDUAL, alters=alters, saves=trims,
+                                       residual=RESIDUAL, alters=alters, saves=TRIMS,
                                        title="trim bench: known offsets trimmed by the start-up search"))
 
-    names = ["time", "clock", "ramp", "cal", "caldone", "calfault"] + [f"fine{i}" for i in range(FINE)] + trims
+    names = ["time", "clock", "ramp", "cal", "caldone", "calfault"] + [f"fine{i}" for i in range(FINE)] + TRIMS
     table = read_table(folder / "trim.txt", names, least_rows=1000)
     done = crossings(table["time"], table["caldone"], vdd / 2)
     if not len(done):
         raise MeasurementError("the start-up search did not finish")
-    frozen = done[0] + PERIOD
-    levels = np.array([np.interp(frozen, table["time"], table[name]) > vdd / 2 for name in trims])
-    codes = codes_of(levels.reshape(FINE, 4))
+    codes = frozen_codes(table, vdd, done[0])
     residual = offsets(*decisions(table, vdd, done[0] + RESIDUAL[0], RESIDUAL[1]))
 
     print("detector  offset/mV  code  residual/mV")
