@@ -4,16 +4,17 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# ngspice prints its own analysis time when a deck ends with "rusage time"; setup and parsing are not in it
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.M)
+# every deck ends with "rusage totalcputime", which this ngspice prints as the time since it started, parsing
+# included; each run has one thread, so that time is its CPU time whenever the run does not wait for a core
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([\d.eE+-]+)", re.M)
 
 
 def bench_seconds(spec):
-    """ngspice analysis seconds of every bench under a signoff run's spec folder, and the runs that printed none."""
+    """ngspice seconds of every bench under a signoff run's spec folder, and the runs that printed none."""
     seconds, silent = defaultdict(float), defaultdict(int)
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            found = [float(value) for log in run.glob("*.log") for value in ANALYSIS.findall(log.read_text(errors="replace"))]
+            found = [float(value) for log in run.glob("*.log") for value in ELAPSED.findall(log.read_text(errors="replace"))]
             seconds[bench.name] += sum(found)
             silent[bench.name] += not found
     return seconds, silent
@@ -28,7 +29,7 @@ def main(folders):
         seconds, silent = bench_seconds(spec)
         for bench, total in seconds.items():
             note = f" ({silent[bench]} runs printed no time)" if silent[bench] else ""
-            print(f"{folder.name} {bench}: {total / 60:.1f} CPU-minutes of ngspice analysis{note}")
+            print(f"{folder.name} {bench}: {total / 60:.1f} minutes of single-thread ngspice runs{note}")
 
 
 if __name__ == "__main__":

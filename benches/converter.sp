@@ -22,6 +22,8 @@ bsn sn 0 v = {vcm} - v(vd)/2
 .save v(fine11) v(fine12) v(fine13) v(fine14) v(fine15) v(coarse0) v(coarse1) v(coarse2) v(under) v(over)
 
 .control
+* one thread a run; ngspice would start two
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -42,6 +44,6 @@ print power_mw
 
 let clock = v(clock_source)
 wrdata converter.txt vd clock valid caldone calfault code0 code1 code2 code3 code4 code5 clkd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1 coarse2 under over
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -37,6 +37,8 @@ xcore VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 
 .save v(s12p) v(s12n) v(s13p) v(s13n) v(s14p) v(s14n) v(s15p) v(s15n)
 
 .control
+* one thread a run; ngspice would start two
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 8.6u 0 2n
@@ -58,6 +60,6 @@ let s13 = v(s13p) - v(s13n)
 let s14 = v(s14p) - v(s14n)
 let s15 = v(s15p) - v(s15n)
 wrdata core.txt sweep s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -190,5 +190,6 @@ let corner = gain_low / sqrt(2)
 meas ac f3db when gain=corner fall=1
 let bw = f3db / 1e6
 echo "bw_mhz = $&bw"
+rusage totalcputime
 .endc
 .end

@@ -290,6 +290,6 @@ let delay_ns = delay*1e9
 echo "slope_vv = $&gain_low"
 echo "bw_mhz = $&bw"
 echo "delay_ns = $&delay_ns"
-rusage time
+rusage totalcputime
 .endc
 .end

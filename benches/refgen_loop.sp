@@ -41,6 +41,6 @@ let ugf_mhz = ugf/1e6
 echo "loop_gain_db = $&gain_dc"
 echo "ugf_mhz = $&ugf_mhz"
 echo "phase_margin_deg = $&pm"
-rusage time
+rusage totalcputime
 .endc
 .end

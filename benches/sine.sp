@@ -16,6 +16,8 @@ vsn sn 0 sin({vcm} {-15.75*lsb} 10.15625meg)
 .save v(elapsed) v(sp) v(sn) v(clock_source) v(valid) v(caldone) v(calfault) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
+* one thread a run; ngspice would start two
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -26,6 +28,6 @@ tran 0.1n 3u 0 0.3n
 let vd = v(sp) - v(sn)
 let clock = v(clock_source)
 wrdata sine.txt vd clock valid caldone calfault code0 code1 code2 code3 code4 code5
-rusage time
+rusage totalcputime
 .endc
 .end

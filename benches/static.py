@@ -65,13 +65,14 @@ def sweep_deck(header, netlist):
              f"xcore VDD VSS {p_taps} {n_taps} NB {s_nodes} VCMD core",
              ".save v(vd) " + " ".join(f"v(s{i}p) v(s{i}n)" for i in range(FINE)),
              ".control",
+             "set num_threads=1",
              "set wr_singlescale",
              "set wr_vecnames",
              f"tran 5n {SWEEP[-1][0]:.6g} 0 5n",
              "let sweep = v(vd)",
              *(f"let s{i} = v(s{i}p) - v(s{i}n)" for i in range(FINE)),
              f"wrdata sweep.txt sweep {folds}",
-             "rusage time",
+             "rusage totalcputime",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -128,6 +129,7 @@ def trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=PRETRIM, re
     lines += [".save v(elapsed) v(vcmd) v(clock_source) v(rampp) v(rampn) v(cal) v(caldone) v(calfault) "
               + " ".join(f"v(fine{i})" for i in range(FINE)) + "".join(f" v({name})" for name in saves),
               ".control",
+              "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
               *alters,
@@ -136,7 +138,7 @@ def trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=PRETRIM, re
               "let clock = v(clock_source)",
               "let ramp = v(rampp) - v(rampn)",
               f"wrdata trim.txt clock ramp cal caldone calfault {outputs} {' '.join(saves)}",
-              "rusage time",
+              "rusage totalcputime",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
