@@ -21,6 +21,9 @@ bsn sn 0 v = {vcm} - v(vd)/2
 .save v(clkd) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7) v(fine8) v(fine9) v(fine10)
 .save v(fine11) v(fine12) v(fine13) v(fine14) v(fine15) v(coarse0) v(coarse1) v(coarse2) v(under) v(over)
 
+* klu gives the default solver's codes and power here at two thirds of its time
+.option klu
+
 .control
 * one thread a run; ngspice would start two
 set num_threads=1

@@ -53,6 +53,9 @@ xcomparator2 VDD VSS C2P C2N VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB COARSE2
 xunder VDD VSS R0N R0P VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB UNDER detector
 xover VDD VSS R1P R1N VCMD VSS VSS TRIMLO TRIMLO TRIMLO TRIMHI NB OVER detector
 
+* klu gives the default solver's bandwidths and delays here at a third of its time
+.option klu
+
 .control
 set num_threads=1
 save v(S0P) v(S0N) v(S1P) v(S1N) v(S2P) v(S2N) v(S3P) v(S3N) v(S12P) v(S12N)

@@ -15,6 +15,9 @@ vsn sn 0 sin({vcm} {-15.75*lsb} 10.15625meg)
 
 .save v(elapsed) v(sp) v(sn) v(clock_source) v(valid) v(caldone) v(calfault) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
+* klu gives the default solver's codes here at four fifths of its time
+.option klu
+
 .control
 * one thread a run; ngspice would start two
 set num_threads=1

@@ -158,10 +158,14 @@ MIM plate pins
    A bottom-plate pin that left on met4 came within 0.2 um of the top plate (m4.5ab, capm.5). The bottom plate leaves on met3 below the capm, and the top plate down a met4 tongue beside it.
 
 KLU on the extracted core
-   On the extracted core, a 60 ns part of the converter run took 20.5 Newton iterations a time point and 152 s, against 4.3 iterations and 13 s on the schematic. Removing every wiring capacitor made it worse, and merging the split fingers of either the pairs or the cascodes back into one device each restored the schematic's pace, as did keeping the fingers and leaving KLU for ngspice's default sparse solver (548 time points, 2269 iterations, 33 s). Drawing the cascodes in two fingers instead of four did not help. Every run now uses the default solver, which on the schematic had taken about twice KLU's time, except the detector decks of the static and trim benches, which hold no core and keep KLU with the same frozen codes. The solvers also disagree in AC: folder_ac on the extracted core at tt gave 92.3 to 104.9 MHz and 2.73 to 2.78 ns with KLU and 114.5 to 130.3 MHz and 2.52 to 2.56 ns without it. Which one is right was not checked against a third solver, and the bandwidths quoted before this change came from KLU runs.
+   When the core was first drawn (commit 72e4a7d), a 60 ns part of the converter run took 20.5 Newton iterations a time point and 152 s with KLU, against 4.3 iterations and 13 s on the schematic. Removing every wiring capacitor made it worse, and merging the split fingers of either the pairs or the cascodes back into one device each restored the schematic's pace, as did leaving KLU for ngspice's default sparse solver. The solvers also disagreed in AC then: folder_ac on the extracted core at tt gave 92.3 to 104.9 MHz with KLU and 114.5 to 130.3 MHz without it.
+   On the netlist of commit e0c7154, neither happens, and which change removed the stall was not isolated. A whole converter run at tt, single-threaded, took 503 s with KLU and 727 s without it, with every code, the calibration time and the power (5.145 mW) equal and the capture setup margin within 20 fs. The sine at tt gave 37.59 dB both ways, in 423 s and 526 s. folder_ac gave the same six bandwidths and delays both ways at tt (114.5 to 130.3 MHz) and at ss_hot (97.9 to 113.2 MHz), in 99 s against 292 s at tt, so the KLU figures of the earlier run were the wrong ones. The converter, sine and folder_ac decks now use KLU. Device bypass cut a further 13 % but moved the converter's power to 4.96 mW and four ramp codes, so only the trim deck, which measures decisions and no current, keeps it.
 
 Crossing runs that stopped at the first miss
    ``make crossings`` stopped at the first run whose row was missed, since ``signoff sim`` then exits with an error, so the bandwidth miss at the first corner ended the loop. Each run now has its own folder, and the target fails at the end if any run did.
 
 CI time on the extracted core
-   The clean-clone run of ``.ci/run`` at commit e0c7154 on 8 busy cores took about 41 minutes, and its decks printed 202 CPU-minutes of ngspice analysis: converter 89.2, static 75.7, sine 16.9, folder_ac 10.2, trim 8.9 and core 0.9, before parsing and the planted faults. That is above the 150 CPU-minutes that CI on two cores allows for. Leaving KLU, which the extracted core needs, roughly doubled the converter and the static sweep, and the trim deck's return to KLU recovered part of it. The cut that remains open is a faster solver set-up for the extracted core, for example merged fingers in the extracted netlist, which matched the schematic's pace with KLU.
+   The clean-clone run of ``.ci/run`` at commit e0c7154 on 8 busy cores took about 41 minutes, and its decks printed 202 minutes of ngspice analysis: converter 89.2, static 75.7, sine 16.9, folder_ac 10.2, trim 8.9 and core 0.9, before parsing and the planted faults. Those figures were taken as CPU time, but ngspice measures its analysis time by the clock, and each run had two threads (below), so the CPU time was larger still.
+
+Two threads a run
+   ngspice 45 evaluates devices on two OpenMP threads unless ``num_threads`` is set in its control language, whatever ``OMP_NUM_THREADS`` says. The static bench's trim deck at tt took 107 s and 181 s of CPU with two threads, 90 s and 149 s with OMP_NUM_THREADS=1, and 86 s and 85 s with ``set num_threads=1``. Every deck now sets one thread, so a run's time is its CPU time when it does not wait for a core, and ends with ``rusage totalcputime``, which this ngspice prints as the time since it started, parsing included. ``.ci/cpu_time.py`` sums those times by bench, and ``.ci/run`` prints the CPU time of every process that it started, from the shell.
