@@ -42,7 +42,7 @@ folder_ac refgen_loop:
 	$(SIGNOFF) sim signoff/kawfold.toml $@ --corner $(CORNER)
 
 # each block's shortest bench where the specification's ranges cross, outside CI
-CROSSING_BENCHES ?= core trim folder_ac refgen_loop
+CROSSING_BENCHES ?= core trim folder_ac refgen_loop refgen_startup
 CROSSING_CORNERS ?= ff_hot_low_supply ss_cold_low_rc ss_hot_low_rc ff_hot_high_rc
 
 # a missed row does not stop the other runs, and the target fails at the end
