@@ -4,7 +4,7 @@ CORNER ?= tt
 LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
 COSIM := build/logic/kawfold_cosim.vvp
 
-.PHONY: all converter sine static folder_ac refgen_loop crossings logic logic-test logic-lint layout layout-picture pytest signoff test clean
+.PHONY: all converter sine static folder_ac refgen_loop refgen_startup crossings logic logic-test logic-lint layout layout-picture pytest signoff test clean
 
 all: converter
 
@@ -38,7 +38,7 @@ sine: $(COSIM)
 static: $(COSIM)
 	$(SIGNOFF) sim signoff/kawfold.toml static --corner $(CORNER)
 
-folder_ac refgen_loop:
+folder_ac refgen_loop refgen_startup:
 	$(SIGNOFF) sim signoff/kawfold.toml $@ --corner $(CORNER)
 
 # each block's shortest bench where the specification's ranges cross, outside CI

@@ -1,5 +1,6 @@
 Kawfold reference start-up
 * every case starts from all nodes at 0 V (uic), so the loop must leave its zero-current state
+
 .param ramp=10n bias_start=5n bias_ramp=10n
 
 * platform

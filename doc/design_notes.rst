@@ -42,6 +42,9 @@ A model bin that stops the simulator
 Common offset of every folder
    After a generator edit one half of each load kept its old length, which offset every folder by about 12 mV (1.1 LSB). S14 looked right throughout because it is (F3 - F0)/2 and the common offset cancels. The voltage across each load half is now printed in the DC bring-up, and the folder outputs themselves are checked, not only the ring taps.
 
+Replica top settled off VREF
+   A first start-up bench waited for the replica top to come within 1 mV of VREF, and at tt no case ever did. The loop's own steady state sits 1.27 mV above VREF at tt and 0.70 to 1.92 mV away over the corners and crossing corners (refgen_startup, schematic), from the error amplifier's finite gain and systematic offset. Settling is now judged against each case's final values, and the final distance from VREF has its own rows.
+
 Detector
 --------
 
@@ -126,6 +129,9 @@ Newton iterations on idle nodes
 
 A converter run stopped by the bench time-out
    The converter's 128-sample ramp and its ramp to twice full scale take about 2.2 us after reset. At the old tolerances a run at tt or ss_cold took about 26 minutes on a busy 8-core machine, and CI on two slower cores failed with SIGNOFF FAIL, most likely when signoff stopped a converter run at its 30-minute limit, since the same commit on 8 cores here ended in SIGNOFF OPEN. The tolerances above bring the run to about 8 minutes.
+
+Negative zero as a start-up time
+   The start-up time was first taken as a 0/1 comparison times the settling time less the time the supplies were up. For the slow ramp, which settles before VDD reaches its top, that printed -0, which reads as a negative figure against a lone maximum. The time is now set in a branch and prints 0.
 
 Core layout
 -----------

@@ -220,7 +220,7 @@ A reviewer who had no part in the design read only the specification, the plan a
      - The cascoded reference loop has a zero-current state, and no bench shows that the start-up leaves it at every corner and supply ramp, or that each string's local cascode bias follows.
      - serious
      - A start-up bench with slow and fast supply ramps and IBIAS arriving late, at every corner.
-     - not built, listed in ``signoff/pending``
+     - refgen_startup (refgen_startup_time, refgen_startup_sense, refgen_startup_span) at every corner, and at the crossing corners in ``make crossings``
    * - 33
      - At 1.71 V the string's top cascode enters triode for INP above about 1.15 V, so the source current falls by 2 to 8 % near the top of the input range (0.06 LSB or less of input shift through the 50 ohm source).
      - minor
