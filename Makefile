@@ -4,7 +4,7 @@ CORNER ?= tt
 LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
 COSIM := build/logic/kawfold_cosim.vvp
 
-.PHONY: all converter sine static folder_ac refgen_loop crossings logic logic-test logic-lint layout layout-picture pytest signoff test clean
+.PHONY: all converter sine static folder_ac refgen_loop refgen_startup crossings logic logic-test logic-lint layout layout-picture pytest signoff test clean
 
 all: converter
 
@@ -38,11 +38,11 @@ sine: $(COSIM)
 static: $(COSIM)
 	$(SIGNOFF) sim signoff/kawfold.toml static --corner $(CORNER)
 
-folder_ac refgen_loop:
+folder_ac refgen_loop refgen_startup:
 	$(SIGNOFF) sim signoff/kawfold.toml $@ --corner $(CORNER)
 
 # each block's shortest bench where the specification's ranges cross, outside CI
-CROSSING_BENCHES ?= core trim folder_ac refgen_loop
+CROSSING_BENCHES ?= core trim folder_ac refgen_loop refgen_startup
 CROSSING_CORNERS ?= ff_hot_low_supply ss_cold_low_rc ss_hot_low_rc ff_hot_high_rc
 
 # a missed row does not stop the other runs, and the target fails at the end
