@@ -6,10 +6,13 @@ xcalinvp cal_b CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 
 * input switches
 * pfets alone are used because the input common mode sits between 1.25 and 1.65 V, where an nfet does not pass
-xswinp gate_p CAL INP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small junction load on the ring
-xswinn gate_n CAL INN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small junction load on the ring
-xswcmp gate_p cal_b VCMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the input switch
-xswcmn gate_n cal_b VCMD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the input switch
+* every decision kicks both gates by about 60 mV, which settles through the switches before the next decision.
+* a minimum switch is about 19 kohm at ss_cold, too slow for that, and the unsettled part differed between the
+* input and calibration switches by their mismatch, so the trimmed offset did not hold in normal mode
+xswinp gate_p CAL INP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 kohm at ss_cold, so the preamplifier gates settle from the latch kickback
+xswinn gate_n CAL INN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 kohm at ss_cold, so the preamplifier gates settle from the latch kickback
+xswcmp gate_p cal_b VCMD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the input switch
+xswcmn gate_n cal_b VCMD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the input switch
 
 * preamplifier
 xprein pre_n gate_p pre_tail VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8.4 um2 for offset, moderate inversion
