@@ -75,6 +75,9 @@ A threshold alter that replaced the kit's corner shift
 DNL at ff_hot on a half-step boundary
    At ff_hot the trim step is about 3.2 mV against 2.0 mV, and the fold slope at the detector inputs is 0.61 V/V against 0.8 V/V, so two neighbouring detectors that end half a step off on either side move a code width by up to 0.42 LSB. In ff_hot sample 1, two detectors sit within about 0.1 mV of half a step from balance, and which code each freezes at follows the simulator's tolerances: its DNL is 0.41 LSB at the default charge tolerance, 0.49 LSB at chgtol=1e-15 and reltol=1e-4, and 0.555 LSB at chgtol=1e-13. The core's crossings alone give at most 0.29 LSB at ff_hot in the CI run. The row is listed as unmet until the trim step spread and the slope at ff_hot are closed.
 
+Residual offset at ss_cold from unsettled kickback
+   At ss_cold the start-up search froze some detectors up to two codes from balance, and the static bench gave a residual sigma of 1.2 mV and a worst residual of -3.23 mV in sample 6 (CI run of e0c7154, extracted core). A probe deck on that sample gave each detector a separate calibration input and separate controls for the two half-unit capacitors, and measured the offset by a slow ramp in each mode at fixed codes. Moving the half unit changed the offset by -0.62 mV (-0.78 mV at tt), about half a step as designed. Changing from the input switches to the calibration switches, with the half unit held, moved each offset by a random 0 to 2 mV, a sigma of 0.80 mV against 0.15 mV at tt. Every decision kicks both preamplifier gates by about 60 mV, and a minimum pfet switch is about 19 kohm at ss_cold with VCMD at 1.18 V (8 to 10 kohm at tt), so the gates had not settled by the next decision, and the part left over differed between the two switch pairs by their mismatch. A stiff ideal VCMD made the spread worse (1.33 mV), which rules out the ripple on the shared VCMD. Calibration switches four times wider cut the spread to 0.50 mV, and all four switches four times wider (about 5 kohm at ss_cold) to 0.14 mV. With all four widened, ``signoff sim`` of the static bench gives residuals of -0.90 to 0.85 mV at ss_cold, -0.89 to 0.86 mV at tt, -0.90 to 0.85 mV at ss_hot and -0.89 to 1.15 mV at ff_hot over 8 samples each, with the extracted core and the detectors' schematic, and the trim bench gives steps of 1.44 to 1.86 mV and a range of 5.25 sigma or more at the four corners.
+
 A reused variable in the static bench
    The trim bits overwrote the transition levels in the static bench's script, which crashed the DNL step. They now have their own name.
 
