@@ -79,7 +79,7 @@ DNL at ff_hot on a half-step boundary
    At ff_hot the trim step is about 3.2 mV against 2.0 mV, and the fold slope at the detector inputs is 0.61 V/V against 0.8 V/V, so two neighbouring detectors that end half a step off on either side move a code width by up to 0.42 LSB. In ff_hot sample 1, two detectors sit within about 0.1 mV of half a step from balance, and which code each freezes at follows the simulator's tolerances: its DNL is 0.41 LSB at the default charge tolerance, 0.49 LSB at chgtol=1e-15 and reltol=1e-4, and 0.555 LSB at chgtol=1e-13. The core's crossings alone give at most 0.29 LSB at ff_hot in the CI run. The row is listed as unmet until the trim step spread and the slope at ff_hot are closed.
 
 Residual offset at ss_cold from unsettled kickback
-   At ss_cold the start-up search froze some detectors up to two codes from balance, and the static bench gave a residual sigma of 1.2 mV and a worst residual of -3.23 mV in sample 6 (CI run of e0c7154, extracted core). A probe deck on that sample gave each detector a separate calibration input and separate controls for the two half-unit capacitors, and measured the offset by a slow ramp in each mode at fixed codes. Moving the half unit changed the offset by -0.62 mV (-0.78 mV at tt), about half a step as designed. Changing from the input switches to the calibration switches, with the half unit held, moved each offset by a random 0 to 2 mV, a sigma of 0.80 mV against 0.15 mV at tt. Every decision kicks both preamplifier gates by about 60 mV, and a minimum pfet switch is about 19 kohm at ss_cold with VCMD at 1.18 V (8 to 10 kohm at tt), so the gates had not settled by the next decision, and the part left over differed between the two switch pairs by their mismatch. A stiff ideal VCMD made the spread worse (1.33 mV), which rules out the ripple on the shared VCMD. Calibration switches four times wider cut the spread to 0.50 mV, and all four switches four times wider (about 5 kohm at ss_cold) to 0.14 mV. With all four widened, ``signoff sim`` of the static bench gives residuals of -0.90 to 0.85 mV at ss_cold, -0.89 to 0.86 mV at tt, -0.90 to 0.85 mV at ss_hot and -0.89 to 1.15 mV at ff_hot over 8 samples each, with the extracted core and the detectors' schematic, and the trim bench gives steps of 1.44 to 1.86 mV and a range of 5.25 sigma or more at the four corners.
+   At ss_cold the start-up search froze some detectors up to two codes from balance, and the static bench gave a residual sigma of 1.2 mV and a worst residual of -3.23 mV in sample 6 (CI run of e0c7154, extracted core). A probe deck on that sample gave each detector a separate calibration input and separate controls for the two half-unit capacitors, and measured the offset by a slow ramp in each mode at fixed codes. Moving the half unit changed the offset by -0.62 mV (-0.78 mV at tt), about half a step as designed. Changing from the input switches to the calibration switches, with the half unit held, moved each offset by a random 0 to 2 mV, a sigma of 0.80 mV against 0.15 mV at tt. Every decision kicks both preamplifier gates by about 60 mV, and a minimum pfet switch is about 19 kohm at ss_cold with VCMD at 1.18 V (8 to 10 kohm at tt), so the gates had not settled by the next decision, and the part left over differed between the two switch pairs by their mismatch. A stiff ideal VCMD made the spread worse (1.33 mV), which rules out the ripple on the shared VCMD. Calibration switches four times wider cut the spread to 0.50 mV, and all four switches four times wider (about 5 kohm at ss_cold) to 0.14 mV. With all four widened, ``signoff sim`` of the static bench gives residuals of -0.90 to 0.85 mV at ss_cold, -0.89 to 0.86 mV at tt, -0.90 to 0.85 mV at ss_hot and -0.89 to 1.15 mV at ff_hot over 8 samples each, with the extracted core and the detectors' schematic, and the trim bench gives steps of 1.44 to 1.86 mV and a range of 5.25 sigma or more at the four corners. The wider switches load each ring node with more of the preamplifier's gate. In the CI run of 872864a, folder_ac at ss_hot gave 91.5 to 108.8 MHz against 97.9 to 113.1 MHz before, its delay rose by about 0.2 ns, and the over-range ramp at ss_hot read 8 in-range samples wrong against 4. Both rows were unmet before the change, and the residual offset row is met at every corner after it.
 
 A reused variable in the static bench
    The trim bits overwrote the transition levels in the static bench's script, which crashed the DNL step. They now have their own name.
@@ -174,7 +174,7 @@ Crossing runs that stopped at the first miss
    ``make crossings`` stopped at the first run whose row was missed, since ``signoff sim`` then exits with an error, so the bandwidth miss at the first corner ended the loop. Each run now has its own folder, and the target fails at the end if any run did.
 
 CI time on the extracted core
-   The clean-clone run of ``.ci/run`` at commit e0c7154 on 8 busy cores took about 41 minutes, and its decks printed 202 minutes of ngspice analysis: converter 89.2, static 75.7, sine 16.9, folder_ac 10.2, trim 8.9 and core 0.9, before parsing and the planted faults. Those figures were taken as CPU time, but ngspice measures its analysis time by the clock, and each run had two threads (below), so the CPU time was larger still.
+   The clean-clone run of ``.ci/run`` at commit e0c7154 on 8 busy cores took about 41 minutes, and its decks printed 202 minutes of ngspice analysis: converter 89.2, static 75.7, sine 16.9, folder_ac 10.2, trim 8.9 and core 0.9, before parsing and the planted faults. Those figures were taken as CPU time, but ngspice measures its analysis time by the clock, and each run had two threads (below), so the CPU time was larger still. With one thread a run and KLU in the converter, sine and folder_ac decks, ``.ci/run`` pinned to two cores took 3718 s and 116 CPU-minutes at commit a9d075e, and 4401 s and 140 CPU-minutes at commit 872864a, whose wider detector switches slow the static bench's trim deck by about a fifth. Both figures are the shell's user and system time around the run, on a machine where other runs held other cores.
 
 Two threads a run
    ngspice 45 evaluates devices on two OpenMP threads unless ``num_threads`` is set in its control language, whatever ``OMP_NUM_THREADS`` says. The static bench's trim deck at tt took 107 s and 181 s of CPU with two threads, 90 s and 149 s with OMP_NUM_THREADS=1, and 86 s and 85 s with ``set num_threads=1``. Every deck now sets one thread, so a run's time is its CPU time when it does not wait for a core, and ends with ``rusage totalcputime``, which this ngspice prints as the time since it started, parsing included. ``.ci/cpu_time.py`` sums those times by bench, and ``.ci/run`` prints the CPU time of every process that it started, from the shell.

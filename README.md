@@ -20,31 +20,35 @@ Each input drives its own cascoded resistor string. Series resistors on the near
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit e0c7154 (8 cores, an empty HOME), where every bench simulates the extracted core (capacitance only) with the other blocks' schematics, at the corners named. The sine at the corners other than tt comes from `make sine` runs on the schematic core before it was drawn. The model is not built, so no figure comes from it.
+The figures below come from the run of `.ci/run` on a clean clone of commit 872864a (two cores, an empty HOME), where every bench simulates the extracted core (capacitance only) with the other blocks' schematics, at the corners named. The sine at the corners other than tt comes from `make sine` runs on the schematic core before it was drawn, and before the detector's input switches were widened. The model is not built, so no figure comes from it.
 
 | Row | Limit | Result | Corners |
 |---|---|---|---|
 | conversion, missing_codes on the 128-sample ramp | 0 | 0 and 0 | tt, ss_cold, ss_hot, ff_hot |
 | calibration_time after reset release | 800 ns at most | 260.6 to 260.7 ns | tt, ss_cold, ss_hot, ff_hot |
 | power at 100 MS/s from VDD, VREF and IBIAS | 6 mW at most | 5.15 mW | tt |
-| residual_offset at the detector input | within 3 mV | -0.90 to +1.15 mV at tt, ss_hot and ff_hot; -3.23 to +2.90 mV at ss_cold, unmet | 8 samples at each corner |
+| residual_offset at the detector input | within 3 mV | -0.90 to +1.15 mV | 8 samples at each corner |
 | pretrim_offset (printed only) | none | -5.0 to +3.75 mV | 8 samples at each corner |
-| dnl from the core's crossings and the residuals | within 0.5 LSB | -0.22 to +0.28 LSB | 8 samples at each corner |
-| bandwidth at transitions 2, 34, 35, 36, 37 and 62 | 200 MHz at least | 98.9 to 106.2 MHz at ss_cold and 97.9 to 113.1 MHz at ss_hot, unmet | ss_cold, ss_hot |
+| dnl from the core's crossings and the residuals | within 0.5 LSB | -0.22 to +0.24 LSB | 8 samples at each corner |
+| bandwidth at transitions 2, 34, 35, 36, 37 and 62 | 200 MHz at least | 95.6 to 106.8 MHz at ss_cold and 91.5 to 108.8 MHz at ss_hot, unmet | ss_cold, ss_hot |
 | refgen_stability, phase margin of the reference loop | 60 degrees at least | 77.7 to 79.1 degrees | tt, ss_cold, ss_hot, ff_hot |
+| refgen_startup_time, from 0 V with fast and slow supply ramps and IBIAS 5 us late (project) | 8 us at most | 2.33 us at ff_hot to 4.27 us at ss_cold | tt, ss_cold, ss_hot, ff_hot |
+| refgen_startup_sense and refgen_startup_span, final error against VREF (project) | 3 mV at most | 0.93 to 1.68 mV and 0.64 to 1.32 mV | tt, ss_cold, ss_hot, ff_hot |
 | core_error, greatest systematic crossing error (project) | 0.25 LSB at most | 0.13 to 0.19 LSB | tt, ss_cold, ss_hot, ff_hot |
 | fold_slope at the detector inputs (project) | 0.8 V/V at least | 1.01 V/V at ff_hot to 2.22 V/V at ss_cold | tt, ss_cold, ss_hot, ff_hot |
-| sine_sndr, 10.16 MHz full-scale sine, 128 samples (project) | 33 dB at least | 37.59 dB at tt; 36.12 dB at ss_cold, 38.04 dB at ss_hot and 37.15 dB at ff_hot on the schematic | tt in CI, the others by `make sine` |
-| overrange, ramp to twice full scale and back (project) | 0 samples | 0 at tt, ss_cold and ff_hot; 4 in-range samples late at ss_hot, unmet | tt, ss_cold, ss_hot, ff_hot |
-| trim_step (project) | 1.2 to 2.0 mV | 1.53 to 1.58 mV at tt, 1.53 to 1.69 at ss_cold, 1.81 to 1.88 at ss_hot, 1.80 to 1.85 at ff_hot | tt, ss_cold, ss_hot, ff_hot |
-| trim_range, in sigma of the budgeted 2 mV (project) | 4.5 at least each way | 5.64 to 7.13 | tt, ss_cold, ss_hot, ff_hot |
+| sine_sndr, 10.16 MHz full-scale sine, 128 samples (project) | 33 dB at least | 37.44 dB at tt; 36.12 dB at ss_cold, 38.04 dB at ss_hot and 37.15 dB at ff_hot on the schematic | tt in CI, the others by `make sine` |
+| overrange, ramp to twice full scale and back (project) | 0 samples | 0 at tt, ss_cold and ff_hot; 8 in-range samples late at ss_hot, unmet | tt, ss_cold, ss_hot, ff_hot |
+| trim_step (project) | 1.2 to 2.0 mV | 1.52 to 1.56 mV at tt, 1.44 to 1.49 at ss_cold, 1.75 to 1.86 at ss_hot, 1.81 to 1.87 at ff_hot | tt, ss_cold, ss_hot, ff_hot |
+| trim_range, in sigma of the budgeted 2 mV (project) | 4.5 at least each way | 5.25 to 7.10 | tt, ss_cold, ss_hot, ff_hot |
 | trim_order, static_cal_fault, converter_cal_fault (project) | 0 | 0 | tt, ss_cold, ss_hot, ff_hot |
-| capture_setup and capture_hold (project) | 1 ns at least | 3.45 to 4.01 ns and 5.41 to 5.62 ns | tt, ss_cold, ss_hot, ff_hot |
+| capture_setup and capture_hold (project) | 1 ns at least | 3.06 to 4.04 ns and 5.41 to 5.62 ns | tt, ss_cold, ss_hot, ff_hot |
 | crossing_34 on the core alone (`signoff/core.toml`) | within 0.25 LSB | 0.0009 to 0.0013 LSB | tt, ss_hot, ff_hot |
 | sndr, sndr_45mhz, model_agreement | | not run, the model is not built | |
 | logic_bench, logic_reset, logic slack and routing | | not run, not built | |
 
-The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures, and `doc/design_review.rst` names the run that covers each review finding. In that run `signoff/core.toml` ended in SIGNOFF PASS. The run of `signoff/kawfold.toml` took 2212 s of wall time for its rows on 8 busy cores and listed the trim range row of `signoff/pending` as met, so that row was removed after the run.
+The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The reference needs at most 4.3 us after VDD and IBIAS are both up, so reset can be released 8 us after power-up. The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures, and `doc/design_review.rst` names the run that covers each review finding. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/kawfold.toml` in SIGNOFF OPEN.
+
+Every ngspice run has one thread. That run of `.ci/run` took 4401 s of wall time pinned to two cores, and its processes used 140 CPU-minutes (user and system time, measured around it by the shell, while other runs used other cores of the machine). Its decks' own clocks summed to 62.1 minutes for the static bench, 47.2 for the converter, 8.9 for the sine, 7.8 for the trim bench and 4.2 for folder_ac.
 
 ### Crossing runs
 
