@@ -48,7 +48,7 @@ The figures below come from the run of `.ci/run` on a clean clone of commit 8728
 
 The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The reference needs at most 4.3 us after VDD and IBIAS are both up, so reset can be released 8 us after power-up. The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures, and `doc/design_review.rst` names the run that covers each review finding. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/kawfold.toml` in SIGNOFF OPEN.
 
-Every ngspice run has one thread. That run of `.ci/run` took 4401 s of wall time pinned to two cores, and its processes used 140 CPU-minutes (user and system time, measured around it by the shell, while other runs used other cores of the machine). Its decks' own clocks summed to 62.1 minutes for the static bench, 47.2 for the converter, 8.9 for the sine, 7.8 for the trim bench and 4.2 for folder_ac.
+Every ngspice run has one thread. That run of `.ci/run` took 4401 s of wall time pinned to two cores, and its processes used 140 CPU-minutes (user and system time, measured around it by the shell, while other runs used other cores of the machine). Its decks' own clocks summed to 62.1 minutes for the static bench, 47.2 for the converter, 8.9 for the sine, 7.8 for the trim bench and 4.2 for folder_ac. A second clean-clone run, of commit bac722f, which changes only how `.ci/run` prints its CPU time, gave the same figures and printed 4094 s and 126.4 CPU-minutes.
 
 ### Crossing runs
 
