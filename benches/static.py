@@ -99,8 +99,7 @@ def trim_deck(folder, header, netlist, vdd, release=RELEASE, pretrim=PRETRIM, re
             f"{-span:.6g} + {2 * span:.6g} * (v(elapsed) - {delay:.6g}) / {length:.6g})) / 2")
     outputs = " ".join(f"fine{i}" for i in range(FINE))
     # bypass skips a device whose terminal voltages have not moved, which cuts the deck's time by about a sixth
-    # with the same frozen codes; klu, which stalls on the extracted core, halves the time of this deck, which
-    # holds no core
+    # with the same frozen codes; klu halves the time of this deck
     lines = [f"* {title}", *platform(header, netlist),
              ".option bypass=1 klu",
              f'.include "{ROOT}/cells/fine.sp"', f'.include "{ROOT}/cells/cmref.sp"', cosim,
