@@ -4,7 +4,7 @@ CORNER ?= tt
 LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
 COSIM := build/logic/kawfold_cosim.vvp
 
-.PHONY: all converter sine static folder_ac refgen_loop refgen_startup crossings logic logic-test logic-lint layout layout-picture pytest signoff test clean
+.PHONY: all converter sine static folder_ac refgen_loop refgen_startup crossings logic logic-test logic-lint layout layout-picture figures pytest signoff test clean
 
 all: converter
 
@@ -60,6 +60,11 @@ build/gds/core.gds: layout/core.py
 
 layout-picture: build/gds/core.gds
 	$(PYTHON) layout/picture.py $< doc/core_layout.png
+
+# datasheet curves from a finished run of signoff/kawfold.toml, named by RUN_LABEL
+RUN ?= build/signoff/kawfold
+figures:
+	$(PYTHON) -m kawfold.figures $(RUN) --label "$(RUN_LABEL)" $(if $(MODEL_CODES),--model-codes $(MODEL_CODES)) --out doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
