@@ -4,7 +4,7 @@ CORNER ?= tt
 LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
 COSIM := build/logic/kawfold_cosim.vvp
 
-.PHONY: all converter sine static folder_ac refgen_loop refgen_startup crossings logic logic-test logic-lint layout layout-picture pytest signoff test clean
+.PHONY: all converter sine static folder_ac refgen_loop refgen_startup crossings logic logic-test logic-reset logic-lint layout layout-picture pytest signoff test clean
 
 all: converter
 
@@ -14,13 +14,16 @@ $(COSIM): rtl/kawfold_cosim.sv $(LOGIC_RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-build/logic/logic_tb.vvp: tb/logic_tb.sv $(LOGIC_RTL)
-	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# logic bench and reset test
+logic-test:
+	mkdir -p build/logic
+	$(PYTHON) benches/logic_bench.py build/logic/bench > build/logic/logic_bench.log || { cat build/logic/logic_bench.log; exit 1; }
+	grep -x "failures = 0" build/logic/logic_bench.log || { cat build/logic/logic_bench.log; exit 1; }
 
-logic-test: build/logic/logic_tb.vvp
-	vvp -n $< | tee build/logic/logic_tb.log
-	grep -q "logic_tb PASS" build/logic/logic_tb.log
+logic-reset:
+	mkdir -p build/logic
+	$(PYTHON) benches/logic_reset.py build/logic/reset > build/logic/logic_reset.log || { cat build/logic/logic_reset.log; exit 1; }
+	grep -x "unknown_outputs = 0" build/logic/logic_reset.log || { cat build/logic/logic_reset.log; exit 1; }
 
 logic-lint:
 	verilator --lint-only -Wall --top-module kawfold_logic $(LOGIC_RTL)
