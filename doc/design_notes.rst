@@ -102,6 +102,9 @@ Time reversal in the co-simulation
 d_cosim loses its ports in a DC analysis
    Any ``op`` or ``dc`` before the transient leaves the co-simulator with no inputs or outputs (ngspice warns of mismatched counts of 21/0 and 74/0) and the logic never runs. The static bench measures the core in one deck and the detectors with the logic in another, both of the same seed, and takes the detectors' common mode from the cmref output by sources stacked on it, not from an operating point.
 
+A reset held from time zero in Icarus
+   The first reset test set rst_n low in its declaration, which gives the asynchronous resets no falling edge, so all 74 output bits stayed unknown until the synchroniser's first clock edge set the logic's internal reset. The test now drives rst_n from unknown to low after power-up, as a reset pin does, and counts from then on.
+
 Bench traps
 -----------
 

@@ -44,9 +44,13 @@ The figures below come from the run of `.ci/run` on a clean clone of commit 8728
 | capture_setup and capture_hold (project) | 1 ns at least | 3.06 to 4.04 ns and 5.41 to 5.62 ns | tt, ss_cold, ss_hot, ff_hot |
 | crossing_34 on the core alone (`signoff/core.toml`) | within 0.25 LSB | 0.0009 to 0.0013 LSB | tt, ss_hot, ff_hot |
 | sndr, sndr_45mhz, model_agreement | | not run, the model is not built | |
-| logic_bench, logic_reset, logic slack and routing | | not run, not built | |
+| logic_bench, failures of the self-checking logic bench, RTL in Icarus | 0 | 0 in `signoff sim`, not yet in a CI run | tt alone, no corner bears on it |
+| logic_reset, unknown logic outputs after reset, RTL in Icarus | 0 | 0 in `signoff sim`, not yet in a CI run | tt alone, no corner bears on it |
+| logic slack and routing | | not run, the flow is not built | |
 
 The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The reference needs at most 4.3 us after VDD and IBIAS are both up, so reset can be released 8 us after power-up. The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures, and `doc/design_review.rst` names the run that covers each review finding. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/kawfold.toml` in SIGNOFF OPEN.
+
+The logic bench drives the RTL from a model of the detectors whose offsets are given in tenths of a trim step and whose first decision after a trim change is inverted, as a kickback would. It calibrates seven banks (offsets of both signs, codes 1 and 15 without a fault, a detector that never toggles, one on the far side at code 0, and both ends at once), checks every trim, cal and cal_done at each falling edge and cal_done within 44 cycles of the synchronised reset, and then converts ramps below, inside and above the range, single bubbles, random levels and a ramp whose decisions hold only around the falling edge. It also compares the RTL encoder with the Python encoder on 2190 vectors that the bench script writes (every thermometer code to twice full scale, single bubbles, coarse bits one segment off, the over-range bits and 512 random decisions), and resets in conversion before a last calibration. The reset test holds reset with unknown and then random inputs, releases it at three clock phases, and counts every output bit that is ever unknown after reset is asserted. The late-freeze fault, applied to a copy, gives 1305 failures in `signoff sim` of the logic bench.
 
 Every ngspice run has one thread. That run of `.ci/run` took 4401 s of wall time pinned to two cores, and its processes used 140 CPU-minutes (user and system time, measured around it by the shell, while other runs used other cores of the machine). Its decks' own clocks summed to 62.1 minutes for the static bench, 47.2 for the converter, 8.9 for the sine, 7.8 for the trim bench and 4.2 for folder_ac. A second clean-clone run, of commit bac722f, which changes only how `.ci/run` prints its CPU time, gave the same figures and printed 4094 s and 126.4 CPU-minutes.
 
@@ -75,7 +79,7 @@ The tests run the measurement code's own tests and then `signoff run` on every c
 
     make test
 
-`make static`, `make sine`, `make folder_ac`, `make refgen_loop` and `make refgen_startup` run one bench at one corner (`CORNER=ss_hot`, for example). `make layout` draws the core into `build/gds/core.gds`, and `make layout-picture` draws its picture. `make crossings` runs the block benches at the corners where the specification's ranges cross, outside CI. `make logic-test` runs the logic's Icarus testbench.
+`make static`, `make sine`, `make folder_ac`, `make refgen_loop` and `make refgen_startup` run one bench at one corner (`CORNER=ss_hot`, for example). `make layout` draws the core into `build/gds/core.gds`, and `make layout-picture` draws its picture. `make crossings` runs the block benches at the corners where the specification's ranges cross, outside CI. `make logic-test` runs the logic bench and `make logic-reset` the reset test, both in Icarus, and each fails on a count other than zero.
 
 ## Tools
 
@@ -86,8 +90,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block; `fine.sp` is the bank of sixteen detectors with their trim wiring, `kawfold.sp` the analog top |
-| benches/ | ngspice decks, the static and trim benches' scripts, the logic's co-simulation bridges and the crossing corners |
-| rtl/, tb/ | SystemVerilog logic and its Icarus testbench |
+| benches/ | ngspice decks, the static and trim benches' scripts, the logic's co-simulation bridges, the scripts that run the logic's Icarus benches and the crossing corners |
+| rtl/, tb/ | SystemVerilog logic, its self-checking bench and its reset test |
 | kawfold/ | Python measurement code |
 | layout/ | the klayout.db script that draws the core, and its picture |
 | signoff/ | the sign-off configurations of the converter and the drawn core, the copied limits file and the pending list |
