@@ -86,7 +86,7 @@ module logic_tb;
         levels = use_vector ? vector[20:0] : pattern(level);
         if (bubble >= 0)
             levels[bubble] = ~levels[bubble];
-        decoy = pattern(level + 23);
+        decoy = pattern(63 - level);
         for (int i = 0; i < 16; i++)
             decision[i] = (trim[4*i +: 4] - 7.5 > offset[i]) ^ (trim[4*i +: 4] != trim_seen[4*i +: 4]);
         trim_seen = trim;
