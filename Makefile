@@ -4,7 +4,7 @@ CORNER ?= tt
 LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
 COSIM := build/logic/kawfold_cosim.vvp
 
-.PHONY: all converter sine static folder_ac refgen_loop refgen_startup crossings logic logic-test logic-lint layout layout-picture pytest signoff test clean
+.PHONY: all converter sine static folder_ac refgen_loop refgen_startup crossings logic logic-test logic-lint logic-flow layout layout-picture pytest signoff test clean
 
 all: converter
 
@@ -26,6 +26,9 @@ logic-lint:
 	verilator --lint-only -Wall --top-module kawfold_logic $(LOGIC_RTL)
 	verilator --lint-only -Wall --top-module kawfold_cosim rtl/kawfold_cosim.sv $(LOGIC_RTL)
 	yosys -q -p "read_verilog -sv $(LOGIC_RTL); synth -top kawfold_logic; stat" > build/logic/yosys.log
+
+logic-flow:
+	$(SIGNOFF) sim signoff/kawfold.toml logic_flow
 
 converter: $(COSIM)
 	$(SIGNOFF) sim signoff/kawfold.toml converter --corner $(CORNER)
