@@ -178,3 +178,12 @@ CI time on the extracted core
 
 Two threads a run
    ngspice 45 evaluates devices on two OpenMP threads unless ``num_threads`` is set in its control language, whatever ``OMP_NUM_THREADS`` says. The static bench's trim deck at tt took 107 s and 181 s of CPU with two threads, 90 s and 149 s with OMP_NUM_THREADS=1, and 86 s and 85 s with ``set num_threads=1``. Every deck now sets one thread, so a run's time is its CPU time when it does not wait for a core, and ends with ``rusage totalcputime``, which this ngspice prints as the time since it started, parsing included. ``.ci/cpu_time.py`` sums those times by bench, and ``.ci/run`` prints the CPU time of every process that it started, from the shell.
+
+Logic flow
+----------
+
+Delay cells as port buffers
+   The stock flow buffered every port of the logic with sky130_fd_sc_hd__clkdlybuf4s15_1, and under the platform's matched footprints the resizer could not swap these for a faster buffer, since the delay cell has a footprint of its own. Each input path began with about 0.44 ns of buffer at ss_100C_1v60. The flow's port buffers are now sky130_fd_sc_hd__buf_2, which the resizer sizes up where it needs to.
+
+A cold slow corner
+   At 1.60 V the kit's cells are slower at -40 C than at 100 C. One routed logic gave a worst setup slack of 0.11 ns with the ss_100C_1v60 library and -0.57 ns with ss_n40C_1v60, so the flow repairs and the logic_flow bench times at ss_n40C_1v60, the slowest library at or below the specification's 1.71 V.
