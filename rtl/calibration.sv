@@ -71,10 +71,14 @@ module calibration (
                             cal_fault <= |beyond || !(&frozen_next);
                         end else begin
                             step <= step + 4'd1;
+                        end
+
+                        // the trim enables leave out the all-frozen term of last_step, which is too deep for
+                        // half a cycle at the slow corner; an all-frozen bank moves no trim anyway
+                        if (step != 4'd15)
                             for (int i = 0; i < 16; i++)
                                 if (!frozen_next[i])
                                     trim[4*i +: 4] <= step + 4'd1;
-                        end
                     end
                 end
 

@@ -64,15 +64,23 @@ module encoder (
                 johnson = {smooth[k], 4'(k)};
     end
 
-    // fine position and coarse segment
+    // fine position, a whole cycle after the sample
+    // the edge search is too deep for the half cycle to the rising edge at the slow corner, so the
+    // position is taken on the falling edge and the shallow correction below has the half cycle
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            position <= '0;
+        else
+            position <= johnson + 5'd1;
+    end
+
+    // coarse segment
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            position       <= '0;
             segment        <= '0;
             position_range <= '0;
             position_valid <= 1'b0;
         end else begin
-            position       <= johnson + 5'd1;
             segment        <= 2'(coarse_sample[0]) + 2'(coarse_sample[1]) + 2'(coarse_sample[2]);
             position_range <= range_sample;
             position_valid <= sample_valid;
