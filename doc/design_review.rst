@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
      - The end stages of each folder had a neighbour on one side only, which moved transitions 1 to 10 up and 54 to 63 down by 0.5 LSB.
      - serious
      - One dummy stage beyond each end of every folder. F1 and F2 have an even number of stages and a centring current.
-     - static bench (dnl) at every corner; model_agreement once the model exists
+     - static bench (dnl) at every corner; model bench (model_agreement) at tt
    * - 3
      - A slope of 0.8 V/V at ff_hot needed up to 1.25 V of load drop at ss_hot, which pushed the fold outputs below the tails of the top stages.
      - serious
@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
    * - 11
      - The logic runs in d_cosim and draws no current, so the power row leaves out about 0.5 mW.
      - minor
-     - The power row counts VDD, VREF and IBIAS. The datasheet will add the flow's power report.
-     - converter bench (power); the flow bench once built
+     - The power row counts VDD, VREF and IBIAS. The datasheet adds the flow's power report of the logic, which at 1.91 mW is well over this budget.
+     - converter bench (power); logic_flow bench (power_mw, printed)
    * - 12
      - Trims that change on the rising edge kick the latch nodes during a decision.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
      - A detector that never toggles and one beyond the code 0 end both ended at code 15, about 30 mV off for the second.
      - minor
      - The logic holds detectors that read 1 at code 0 at code 0, and sets cal_fault for both cases.
-     - logic bench once built
+     - logic_bench (the never-toggling and far-side cases)
    * - 14
      - The drawn core sat only in a configuration of kind models, which runs no DRC, LVS or extraction.
      - minor
@@ -109,8 +109,8 @@ A second reading of the plan and the specification raised three more cases, and 
    * - 16
      - FINE and COARSE change within about 1 ns of the rising edge that the latches decide on. A logic that registered them on the rising edge of CLKD, behind its own clock tree, could take a word of two samples, and a slow ramp of 0.5 LSB a sample would never show it.
      - serious
-     - The encoder and the calibration capture FINE and COARSE on the falling edge of CLKD. The converter bench measures, at every corner, how long before and after each falling edge the detector outputs are steady. The flow's SDC will take its input delays from the same figures at the slow and fast corners.
-     - converter bench (capture_setup, capture_hold) at every corner; logic_flow once built
+     - The encoder and the calibration capture FINE and COARSE on the falling edge of CLKD. The converter bench measures, at every corner, how long before and after each falling edge the detector outputs are steady. The flow's SDC takes its input delays from the same figures at the slow and fast corners.
+     - converter bench (capture_setup, capture_hold) at every corner; logic_flow (logic_setup_slack, logic_hold_slack)
    * - 17
      - A crossing near either end of the range is fed from taps about 7.5 string segments from the inputs, so its string delay is several times that of a mid-scale crossing. A bandwidth bench at mid-scale alone hides the worst case.
      - serious
@@ -145,7 +145,7 @@ The landed first cut was read netlist by netlist and run as it stood: the whole 
      - A coherent full-scale sine of 13 cycles in 128 samples gave an SNDR of 30.4 dB at tt, 28.3 dB at ss_hot and 29.4 dB at ff_hot, against 33 dB. The same sine through the static crossing levels gave 35 to 36 dB, so the loss was a delay that differs from crossing to crossing.
      - serious
      - The delay from the input to each crossing is equalised by resistors in series with the near string taps and on the folder outputs.
-     - sine bench (sine_sndr, a project row) at tt and ``make sine`` at the other corners; folder_ac prints each delay
+     - sine bench (sine_sndr, a project row) at tt and ``make sine`` at the other corners; folder_ac prints each delay; the model bench takes each crossing's delay from AC (sndr), and ``make model-sine`` holds it against the sine bench
    * - 21
      - The folder bandwidth was 117 to 127 MHz at transition 34 at the slow corners, against 200 MHz after extraction, from the drains of seven 36 um pairs on each folder output.
      - serious
@@ -190,7 +190,7 @@ The landed first cut was read netlist by netlist and run as it stood: the whole 
      - model_agreement compared the model's own random draws with one transistor sample, so the row would fail by chance.
      - serious
      - For that row the model takes the sample's own fitted stages and residuals.
-     - model_agreement, once the model is built (listed in ``signoff/pending``)
+     - model bench (model_agreement) at tt
    * - 30
      - The plan's CPU lines summed to 153 CPU-minutes before the new benches and faults.
      - serious
