@@ -4,7 +4,7 @@ CORNER ?= tt
 LOGIC_RTL := rtl/kawfold_logic.sv rtl/calibration.sv rtl/encoder.sv
 COSIM := build/logic/kawfold_cosim.vvp
 
-.PHONY: all converter sine static folder_ac refgen_loop refgen_startup crossings logic logic-test logic-lint layout layout-picture pytest signoff test clean
+.PHONY: all converter sine static model model-sine folder_ac refgen_loop refgen_startup crossings logic logic-test logic-lint layout layout-picture pytest signoff test clean
 
 all: converter
 
@@ -37,6 +37,20 @@ sine: $(COSIM)
 
 static: $(COSIM)
 	$(SIGNOFF) sim signoff/kawfold.toml static --corner $(CORNER)
+
+model: $(COSIM) build/gds/core.gds
+	$(SIGNOFF) sim signoff/kawfold.toml model --corner $(CORNER)
+
+# the model's SNDR for the transistor sine's own record, at each corner of MODEL_SINE_CORNERS;
+# a corner that misses or cannot run is written down and fails the target at the end
+MODEL_SINE_CORNERS ?= tt
+model-sine: $(COSIM) build/gds/core.gds
+	status=0; for corner in $(MODEL_SINE_CORNERS); do \
+	  $(SIGNOFF) sim signoff/kawfold.toml sine --corner $$corner -j 1 --out build/model-sine/sine-$$corner || status=1; \
+	  $(SIGNOFF) sim signoff/kawfold.toml model --corner $$corner -j 1 --out build/model-sine/model-$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/model_sine.py build/model-sine "$(MODEL_SINE_CORNERS)" doc/model_sine.rst || status=1; \
+	exit $$status
 
 folder_ac refgen_loop refgen_startup:
 	$(SIGNOFF) sim signoff/kawfold.toml $@ --corner $(CORNER)

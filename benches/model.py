@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import math
 import os
 import re
@@ -197,40 +198,56 @@ def noise_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def jitter_deck(header, netlist, vdd):
-    """Slew of the latch clock at its threshold, from a clock edge, and its output noise with the buffer held there."""
-    lines = ["* model bench: clock buffer jitter, .noise estimate", *platform(header, netlist),
+def slew_deck(header, netlist, vdd):
+    """Slew of the latch clock at its threshold on a rising edge, with the nineteen latches as its load."""
+    lines = ["* model bench: latch clock slew", *platform(header, netlist),
              f'.include "{ROOT}/cells/cmref.sp"',
              "xcmref VDD VSS NB VCMD cmref",
-             "vclk clock_source 0 dc 0 ac 1 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)",
+             "vclk clock_source 0 pulse(0 {vdd} 4n 100p 100p 4.9n 10n)",
              "rclk clock_source CLK 50",
              "xclock VDD VSS CLK CLKL CLKD clock",
              "vtrim trim_source 0 {vdd}",
              "xtrimlo trim_source VSS VSS VDD VDD TRIMLO sky130_fd_sc_hd__inv_1",
              "xtrimhi TRIMLO VSS VSS VDD VDD TRIMHI sky130_fd_sc_hd__inv_1",
              "xcalsource trim_source VSS VSS VDD VDD CAL sky130_fd_sc_hd__inv_1"]
-    # the nineteen latches are the buffer's load
     lines += [f"xdetector{k} VDD VSS VCMD VCMD VCMD CAL CLKL TRIMLO TRIMLO TRIMLO TRIMHI NB OUT{k} detector" for k in range(19)]
-    lines += [".control",
+    # nineteen latches take most of a minute to find an operating point, and their clock pins are gate loads
+    # that hardly depend on it, so the run starts from zero and the edge comes after the clock chain has settled
+    lines += [".save v(clkl)",
+              ".control",
               "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "tran 10p 2n 0 10p",
-              f"meas tran early when v(clkl) = {0.4 * vdd:.6g} rise=1",
-              f"meas tran late when v(clkl) = {0.6 * vdd:.6g} rise=1",
+              "tran 10p 4.6n 0 10p uic",
+              f"meas tran early when v(clkl) = {0.4 * vdd:.6g} rise=1 from=3.9n",
+              f"meas tran late when v(clkl) = {0.6 * vdd:.6g} rise=1 from=3.9n",
               f"let slew_v_per_ns = {0.2 * vdd:.6g} / (late - early) / 1e9",
               "print slew_v_per_ns",
-              f"dc vclk 0 {vdd:.6g} 0.005",
-              f"meas dc balance when v(clkl) = {vdd / 2:.6g} rise=1",
-              "alter vclk dc = $&balance",
-              f"noise v(clkl) vclk dec 20 {NOISE_BAND[0]:.3g} {JITTER_BAND:.3g}",
-              "setplot noise1",
-              "let density = onoise_spectrum",
-              "let f = real(frequency)",
-              "wrdata clock_noise.txt f density",
               "rusage totalcputime",
               ".endc",
               ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def jitter_deck(header, netlist, vdd):
+    """Output noise of the clock buffer held at its threshold; its load is its own wire load alone, which reads high."""
+    lines = ["* model bench: clock buffer noise, .noise estimate", *platform(header, netlist),
+             "vclk clock_source 0 dc 0 ac 1",
+             "rclk clock_source CLK 50",
+             "xclock VDD VSS CLK CLKL CLKD clock",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"dc vclk {0.3 * vdd:.6g} {0.7 * vdd:.6g} 0.005",
+             f"meas dc balance when v(clkl) = {vdd / 2:.6g} rise=1",
+             "alter vclk dc = $&balance",
+             f"noise v(clkl) vclk dec 20 {NOISE_BAND[0]:.3g} {JITTER_BAND:.3g}",
+             "setplot noise1",
+             "let density = onoise_spectrum",
+             "let f = real(frequency)",
+             "wrdata clock_noise.txt f density",
+             "rusage totalcputime",
+             ".endc",
+             ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -291,6 +308,7 @@ def main():
     simulate(folder, "resistor", resistor_deck(header, netlist, vdd, common))
     simulate(folder, "step", step_deck(header, netlist, vdd))
     simulate(folder, "noise", noise_deck(header, netlist, vdd))
+    simulate(folder, "slew", slew_deck(header, netlist, vdd))
     simulate(folder, "jitter", jitter_deck(header, netlist, vdd))
 
     # ring and loads
@@ -310,8 +328,13 @@ def main():
     step = float(np.max(np.abs(np.diff(step_offsets(step_table, vdd)))))
     gain = read_table(folder / "detector_gain.txt", ["frequency", "f", "gain"], least_rows=20)["gain"][0]
     detector_noise = math.sqrt(spectrum_power(folder / "detector_noise.txt", ["f", "density"])) / gain
-    slew = float(re.search(r"^slew_v_per_ns\s*=\s*([-+0-9.eE]+)", (folder / "jitter.log").read_text(), re.M)[1]) * 1e9
+    slew = float(re.search(r"^slew_v_per_ns\s*=\s*([-+0-9.eE]+)", (folder / "slew.log").read_text(), re.M)[1]) * 1e9
     jitter = math.sqrt(spectrum_power(folder / "clock_noise.txt", ["f", "density"])) / slew
+
+    # the nominal model, for the sine bench's record
+    (folder / "model.json").write_text(json.dumps({
+        "corner": corner, "levels": levels.tolist(), "slopes": slopes.tolist(),
+        "delay": dynamics.delay.tolist(), "bandwidth": dynamics.bandwidth.tolist()}))
 
     print("crossing  signal  level/LSB  slope/(V/V)  delay/ns  bandwidth/MHz")
     for n, level, slope, delay, bandwidth in zip(CROSSINGS, levels, slopes, dynamics.delay, dynamics.bandwidth):
