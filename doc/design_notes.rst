@@ -180,7 +180,7 @@ Two threads a run
    ngspice 45 evaluates devices on two OpenMP threads unless ``num_threads`` is set in its control language, whatever ``OMP_NUM_THREADS`` says. The static bench's trim deck at tt took 107 s and 181 s of CPU with two threads, 90 s and 149 s with OMP_NUM_THREADS=1, and 86 s and 85 s with ``set num_threads=1``. Every deck now sets one thread, so a run's time is its CPU time when it does not wait for a core, and ends with ``rusage totalcputime``, which this ngspice prints as the time since it started, parsing included. ``.ci/cpu_time.py`` sums those times by bench, and ``.ci/run`` prints the CPU time of every process that it started, from the shell.
 
 Clock load in the jitter estimate
-   The model bench first held the clock buffer at its threshold with the nineteen latches on its output. Their operating point took 25 to 42 s and a DC sweep of the clock through the latches' threshold 134 to 500 s, past the bench's 5 CPU-minutes. The latches now load the buffer only in a transient that starts from zero (uic) and measures the slew, and the .noise run holds the clock cell alone, whose output noise then reads high.
+   The model bench first held the clock buffer at its threshold with the nineteen latches on its output. Their operating point took 25 to 42 s and a DC sweep of the clock through the latches' threshold 134 to 500 s, past the bench's 5 CPU-minutes, and a .nodeset from one latch's operating point did not spare the gmin stepping. The latches now load the buffer only in a transient that starts from zero (uic) and measures the slew. The .noise run holds the clock cell alone, since at tt the estimate was 3.01 ps with all nineteen latches on it and 3.04 ps without them.
 
 Noise totals of ngspice
    The preamplifier's .noise run at tt reported an integrated output noise of 42 mV rms, twenty times 4kTR times the bandwidth of its loads, while its own spectrum, about 100 nV/rtHz falling above 400 MHz, integrates to about 1.5 mV. The bench writes the spectrum and integrates it in Python instead of reading onoise_total.
