@@ -26,7 +26,8 @@ STEP_CYCLES = 64
 STEP_SPAN = 8e-3
 STEP_START = 100e-9
 STEP_GAP = 50e-9
-NOISE_BAND = (1e3, 20e9)
+# noise slower than one record moves all its samples alike, so the bands start at the record's bin
+NOISE_BAND = (100e6 / 4096, 20e9)
 JITTER_BAND = 100e9
 SNDR_SAMPLES = 4096
 SNDR_CYCLES = 405
