@@ -3,7 +3,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,17 +25,17 @@ STEP_CYCLES = 64
 STEP_SPAN = 8e-3
 STEP_START = 100e-9
 STEP_GAP = 50e-9
-# noise slower than one record moves all its samples alike, so the bands start at the record's bin
-NOISE_BAND = (100e6 / 4096, 20e9)
-JITTER_BAND = 100e9
 SNDR_SAMPLES = 4096
+# noise slower than one record moves all its samples alike, so the bands start at the record's bin
+NOISE_BAND = (model.SAMPLE_RATE / SNDR_SAMPLES, 20e9)
+JITTER_BAND = 100e9
 SNDR_CYCLES = 405
 SNDR45_CYCLES = 1843
 FULL_SCALE = 31.9 * LSB
 AGREEMENT_CORNER = "tt"
 
 
-def front_end(header, netlist, vdd):
+def front_end(header, netlist):
     """Strings, core, coarse and over-range stages and every detector at rest, fed from the 50 ohm source."""
     p_taps = " ".join(f"P{k}" for k in STRING_TAPS)
     n_taps = " ".join(f"N{k}" for k in STRING_TAPS)
@@ -74,7 +73,7 @@ def front_end(header, netlist, vdd):
 
 def ac_deck(header, netlist, vdd, points=AC_POINTS):
     """Transfer from vd to every fold signal, at operating points across the range."""
-    lines = ["* model bench: transfer from the input to the fold signals", *front_end(header, netlist, vdd),
+    lines = ["* model bench: transfer from the input to the fold signals", *front_end(header, netlist),
              ".option klu",
              ".save " + " ".join(f"v(S{i}P) v(S{i}N)" for i in range(FINE)),
              ".control",

@@ -75,7 +75,7 @@ The tests run the measurement code's own tests and then `signoff run` on every c
 
     make test
 
-`make static`, `make sine`, `make folder_ac`, `make refgen_loop` and `make refgen_startup` run one bench at one corner (`CORNER=ss_hot`, for example). `make layout` draws the core into `build/gds/core.gds`, and `make layout-picture` draws its picture. `make crossings` runs the block benches at the corners where the specification's ranges cross, outside CI. `make logic-test` runs the logic's Icarus testbench.
+`make static`, `make sine`, `make folder_ac`, `make refgen_loop` and `make refgen_startup` run one bench at one corner (`CORNER=ss_hot`, for example). `make layout` draws the core into `build/gds/core.gds`, and `make layout-picture` draws its picture. `make crossings` runs the block benches at the corners where the specification's ranges cross, outside CI. `make logic-test` runs the logic's Icarus testbench. `make model` runs the model bench at one corner. `make model-sine` runs the sine bench and the model bench at each corner of `MODEL_SINE_CORNERS` (tt unless given) and writes the model's SNDR for the sine's own record against the transistors' into `doc/model_sine.rst`.
 
 ## Tools
 
