@@ -191,7 +191,8 @@ def noise_deck(header, netlist, vdd):
              f"ac dec 20 {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}",
              "let f = real(frequency)",
              "let gain = mag(v(xdetector.pre_p) - v(xdetector.pre_n))",
-             "wrdata detector_gain.txt f gain",
+             "let phase = cph(v(xdetector.pre_p) - v(xdetector.pre_n))",
+             "wrdata detector_gain.txt f gain phase",
              "rusage totalcputime",
              ".endc",
              ".end"]
@@ -213,14 +214,17 @@ def slew_deck(header, netlist, vdd):
     lines += [f"xdetector{k} VDD VSS VCMD VCMD VCMD CAL CLKL TRIMLO TRIMLO TRIMLO TRIMHI NB OUT{k} detector" for k in range(19)]
     # nineteen latches take most of a minute to find an operating point, and their clock pins are gate loads
     # that hardly depend on it, so the run starts from zero and the edge comes after the clock chain has settled
-    lines += [".save v(clkl)",
+    lines += [".save v(clkl) v(clock_source)",
               ".control",
               "set num_threads=1",
               "tran 10p 4.6n 0 10p uic",
               f"meas tran early when v(clkl) = {0.4 * vdd:.6g} rise=1 from=3.9n",
               f"meas tran late when v(clkl) = {0.6 * vdd:.6g} rise=1 from=3.9n",
+              f"meas tran edge when v(clock_source) = {vdd / 2:.6g} rise=1 from=3.9n",
+              f"meas tran threshold when v(clkl) = {vdd / 2:.6g} rise=1 from=3.9n",
               f"let slew_v_per_ns = {0.2 * vdd:.6g} / (late - early) / 1e9",
-              "print slew_v_per_ns",
+              "let clock_delay_ns = (threshold - edge) * 1e9",
+              "print slew_v_per_ns clock_delay_ns",
               "rusage totalcputime",
               ".endc",
               ".end"]
@@ -328,21 +332,29 @@ def main():
     # detector step, noise and clock jitter
     step_table = read_table(folder / "step.txt", ["time", "clock", "ramp", "out"], least_rows=500)
     step = float(np.max(np.abs(np.diff(step_offsets(step_table, vdd)))))
-    gain = read_table(folder / "detector_gain.txt", ["frequency", "f", "gain"], least_rows=20)["gain"][0]
+    preamplifier = read_table(folder / "detector_gain.txt", ["frequency", "f", "gain", "phase"], least_rows=20)
+    gain = preamplifier["gain"][0]
+    preamplifier_delay = model.transfer_at(preamplifier["f"], preamplifier["gain"], preamplifier["phase"])[0]
     detector_noise = math.sqrt(spectrum_power(folder / "detector_noise.txt", ["f", "density"])) / gain
-    slew = float(re.search(r"^slew_v_per_ns\s*=\s*([-+0-9.eE]+)", (folder / "slew.log").read_text(), re.M)[1]) * 1e9
-    jitter = math.sqrt(spectrum_power(folder / "clock_noise.txt", ["f", "density"])) / slew
+    log = (folder / "slew.log").read_text()
+    slew, clock_delay = (float(re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)[1]) * scale
+                         for name, scale in (("slew_v_per_ns", 1e9), ("clock_delay_ns", 1e-9)))
 
-    # the nominal model, for the sine bench's record
-    (folder / "model.json").write_text(json.dumps({
-        "corner": corner, "levels": levels.tolist(), "slopes": slopes.tolist(),
-        "delay": dynamics.delay.tolist(), "bandwidth": dynamics.bandwidth.tolist()}))
+    # each latch decides on its preamplifier's output at the latch clock's edge, which trails the sample edge
+    dynamics = model.Dynamics(dynamics.delay + preamplifier_delay - clock_delay, dynamics.bandwidth)
+    jitter = math.sqrt(spectrum_power(folder / "clock_noise.txt", ["f", "density"])) / slew
 
     print("crossing  signal  level/LSB  slope/(V/V)  delay/ns  bandwidth/MHz")
     for n, level, slope, delay, bandwidth in zip(CROSSINGS, levels, slopes, dynamics.delay, dynamics.bandwidth):
         print(f"{n:8d}  {'S' + str(detector_of(n)):>6}  {level / LSB:+9.3f}  {slope:+11.3f}  {delay * 1e9:8.3f}  {bandwidth / 1e6:13.1f}")
     print(f"ring segment {ring_ohm:.0f} ohm, folder load {load_ohm:.0f} ohm, fold common mode {common:.3f} V")
     print(f"trim step {step * 1e3:.3f} mV at the detector input")
+    print(f"preamplifier delay {preamplifier_delay * 1e9:.3f} ns, latch clock {clock_delay * 1e9:.3f} ns after the sample edge")
+
+    # the nominal model, for the sine bench's record
+    (folder / "model.json").write_text(json.dumps({
+        "corner": corner, "levels": levels.tolist(), "slopes": slopes.tolist(),
+        "delay": dynamics.delay.tolist(), "bandwidth": dynamics.bandwidth.tolist()}))
 
     # random draws of one converter
     pair_sigma, load_sigma = model.mismatch_sigmas(os.environ["PDK_ROOT"])
