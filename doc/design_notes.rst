@@ -187,3 +187,6 @@ Noise totals of ngspice
 
 Phase delay against the lowest AC frequency
    Delays taken as the phase change from 1 MHz to 10 MHz, as folder_ac does, read about 10 % short for a 150 MHz pole and 1 ns of delay, since the phase at 1 MHz already holds a tenth of it. The model takes the phase at DC as the multiple of pi nearest the lowest frequency's phase.
+
+Common delay in a short sine record
+   The model first gave 36.45 dB for the sine bench's 128-sample record at tt, against 37.44 dB on transistors. A delay that every crossing shares costs nothing in a 4096-sample record, but it moves the sampled phases of a 128-sample one: with ideal levels the record gave 38.49 dB with no delay and 37.15 dB with the crossings' mean delay of 2.78 ns. The model had taken only the delay from the input to the fold signals, while each latch decides on its preamplifier's output (0.77 ns at 10 MHz at tt) at the latch clock's edge, 0.22 ns after the sample edge. The model bench now measures both and adds them to every crossing's delay.
