@@ -2,6 +2,7 @@
 import json
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -63,10 +64,15 @@ def main(build, corners, out):
         except MeasurementError as error:
             failed = True
             lines.append(f"   * - {corner}\n     - no result\n     - no result\n     - \n     - {error}")
+    # the last commit that changed a bench, a cell or the model, which the runs simulated
+    done = subprocess.run(["git", "log", "-1", "--format=%h", "--", "benches", "cells", "kawfold", "layout"],
+                          cwd=ROOT, capture_output=True, text=True)
+    commit = done.stdout.strip() or "of unknown commit"
     text = f"""Model against the transistor sine
 =================================
 
-This file is written by benches/model_sine.py (make model-sine) from the runs under {build}.
+This file is written by benches/model_sine.py (make model-sine) from the runs of the benches and cells of
+commit {commit}, each in {build}/sine-CORNER and {build}/model-CORNER.
 Each row holds the SNDR of the sine bench's 128-sample record (13 cycles at 100 MS/s, 31.5 LSB peak, whole
 converter on transistors, extracted core) and the nominal model's SNDR for the same input, with the model's
 parameters from the model bench at the same corner.
