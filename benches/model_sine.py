@@ -65,7 +65,8 @@ def main(build, corners, out):
             failed = True
             lines.append(f"   * - {corner}\n     - no result\n     - no result\n     - \n     - {error}")
     # the last commit that changed a bench, a cell or the model, which the runs simulated
-    done = subprocess.run(["git", "log", "-1", "--format=%h", "--", "benches", "cells", "kawfold", "layout"],
+    done = subprocess.run(["git", "log", "-1", "--format=%h", "--", "benches", "cells", "kawfold", "layout",
+                           ":(exclude)benches/model_sine.py"],
                           cwd=ROOT, capture_output=True, text=True)
     commit = done.stdout.strip() or "of unknown commit"
     text = f"""Model against the transistor sine
