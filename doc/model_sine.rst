@@ -2,7 +2,7 @@ Model against the transistor sine
 =================================
 
 This file is written by benches/model_sine.py (make model-sine) from the runs of the benches and cells of
-commit 0b68d53, each in build/model-sine/sine-CORNER and build/model-sine/model-CORNER.
+commit ce249f1, each in build/model-sine/sine-CORNER and build/model-sine/model-CORNER.
 Each row holds the SNDR of the sine bench's 128-sample record (13 cycles at 100 MS/s, 31.5 LSB peak, whole
 converter on transistors, extracted core) and the nominal model's SNDR for the same input, with the model's
 parameters from the model bench at the same corner.
