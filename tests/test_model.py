@@ -99,3 +99,17 @@ def test_garbled_inputs_fail(tmp_path):
         model.kit_parameters(garbled, ["rsheet"])
     with pytest.raises(MeasurementError):
         model.decisions(np.zeros((2, 10)), np.zeros(10))
+
+
+def test_truncated_sine_record_fails(tmp_path):
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import model_sine
+
+    record = tmp_path / "post.log"
+    record.write_text("sample  vd/LSB   code\n" + "".join(f"{k:6d}  +1.000    32\n" for k in range(100)) + "sndr_db = 37\n")
+    with pytest.raises(MeasurementError):
+        model_sine.sine_record(record)
+    with pytest.raises(MeasurementError):
+        model_sine.model_record(tmp_path / "missing.json", np.zeros(128))
