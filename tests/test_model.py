@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +8,9 @@ from kawfold import model
 from kawfold.core import CROSSINGS
 from kawfold.encoder import thermometer
 from kawfold.measure import LSB, MeasurementError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model_sine  # noqa: E402
 
 RING_OHM = 2600.0
 LOAD_OHM = 5800.0
@@ -102,11 +108,6 @@ def test_garbled_inputs_fail(tmp_path):
 
 
 def test_truncated_sine_record_fails(tmp_path):
-    import sys
-    from pathlib import Path
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-    import model_sine
-
     record = tmp_path / "post.log"
     record.write_text("sample  vd/LSB   code\n" + "".join(f"{k:6d}  +1.000    32\n" for k in range(100)) + "sndr_db = 37\n")
     with pytest.raises(MeasurementError):
