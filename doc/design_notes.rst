@@ -196,3 +196,18 @@ Logic power over its budget
 
 A cold slow corner
    At 1.60 V the kit's cells are slower at -40 C than at 100 C. One routed logic gave a worst setup slack of 0.11 ns with the ss_100C_1v60 library and -0.57 ns with ss_n40C_1v60, so the flow repairs and the logic_flow bench times at ss_n40C_1v60, the slowest library at or below the specification's 1.71 V.
+
+Model
+-----
+
+Clock load in the jitter estimate
+   The model bench first held the clock buffer at its threshold with the nineteen latches on its output. Their operating point took 25 to 42 s and a DC sweep of the clock through the latches' threshold 134 to 500 s, past the bench's 5 CPU-minutes, and a .nodeset from one latch's operating point did not spare the gmin stepping. The latches now load the buffer only in a transient that starts from zero (uic) and measures the slew. The .noise run holds the clock cell alone, since at tt the estimate was 3.01 ps with all nineteen latches on it and 3.04 ps without them.
+
+Noise totals of ngspice
+   The preamplifier's .noise run at tt reported an integrated output noise of 42 mV rms, twenty times 4kTR times the bandwidth of its loads, while its own spectrum, about 100 nV/rtHz falling above 400 MHz, integrates to about 1.5 mV. The bench writes the spectrum and integrates it in Python instead of reading onoise_total.
+
+Phase delay against the lowest AC frequency
+   Delays taken as the phase change from 1 MHz to 10 MHz, as folder_ac does, read about 10 % short for a 150 MHz pole and 1 ns of delay, since the phase at 1 MHz already holds a tenth of it. The model takes the phase at DC as the multiple of pi nearest the lowest frequency's phase.
+
+Common delay in a short sine record
+   The model first gave 36.45 dB for the sine bench's 128-sample record at tt, against 37.44 dB on transistors. A delay that every crossing shares costs nothing in a 4096-sample record, but it moves the sampled phases of a 128-sample one: with ideal levels the record gave 38.49 dB with no delay and 37.15 dB with the crossings' mean delay of 2.78 ns. The model had taken only the delay from the input to the fold signals, while each latch decides on its preamplifier's output (0.77 ns at 10 MHz at tt) at the latch clock's edge, 0.22 ns after the sample edge. The model bench now measures both and adds them to every crossing's delay.
