@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from kawfold import core, model  # noqa: E402
 from kawfold.core import CROSSINGS, halves  # noqa: E402
 from kawfold.measure import LSB, TRANSITIONS, MeasurementError, crossings, read_table  # noqa: E402
+from kawfold.spectrum import sndr_db  # noqa: E402
 from kawfold.static import FINE, detector_of, offsets  # noqa: E402
 from static import PERIOD, RESIDUAL, decisions, platform, pwl, simulate, sweep_deck, trim_deck  # noqa: E402
 
@@ -368,9 +369,10 @@ def main():
     print(f"detector_noise_mv = {detector_noise * 1e3:.4f}  (.noise estimate of the preamplifier at rest, at the detector input)")
     print(f"clock_jitter_ps = {jitter * 1e12:.4f}  (.noise estimate of the clock buffer at its threshold, over its slew)")
     for name, cycles in (("sndr_db", SNDR_CYCLES), ("sndr45_db", SNDR45_CYCLES)):
-        value = model.sine_sndr(drawn_levels, dynamics, SNDR_SAMPLES, cycles, FULL_SCALE,
-                                jitter=jitter, detector_noise=noise_vd, seed=3)
-        print(f"{name} = {value:.4f}")
+        codes = model.convert_sine(drawn_levels, dynamics, SNDR_SAMPLES, cycles, FULL_SCALE,
+                                   jitter=jitter, detector_noise=noise_vd, seed=3)
+        np.savetxt(folder / f"{name.removesuffix('_db')}_codes.txt", codes, fmt="%d")
+        print(f"{name} = {sndr_db(codes, cycles):.4f}")
 
     # against the transistors, with this sample's own stages and residuals
     if corner == AGREEMENT_CORNER:
