@@ -81,10 +81,11 @@ build/gds/core.gds: layout/core.py
 layout-picture: build/gds/core.gds
 	$(PYTHON) layout/picture.py $< doc/core_layout.png
 
-# datasheet curves from a finished run of signoff/kawfold.toml, named by RUN_LABEL
+# datasheet curves from a finished run of signoff/kawfold.toml, named by RUN_LABEL, and the model
+# spectrum from a model run's sndr_codes.txt (MODEL_CODES), named by MODEL_LABEL
 RUN ?= build/signoff/kawfold
 figures:
-	$(PYTHON) -m kawfold.figures $(RUN) --label "$(RUN_LABEL)" $(if $(MODEL_CODES),--model-codes $(MODEL_CODES)) --out doc
+	$(PYTHON) -m kawfold.figures $(RUN) --label "$(RUN_LABEL)" $(if $(MODEL_CODES),--model-codes $(MODEL_CODES) --model-label "$(MODEL_LABEL)") --out doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -115,6 +115,7 @@ def main():
     parser.add_argument("--label", required=True, help="the run's name for the figure titles")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--model-codes", help="a file of the model's 4096 codes at tt, one a line")
+    parser.add_argument("--model-label", default="", help="the name of the model run that wrote them")
     arguments = parser.parse_args()
     if not arguments.label.strip():
         parser.error("every figure names the run that made it: give --label")
@@ -128,7 +129,9 @@ def main():
     plot_dnl(arguments.run, out / "dnl.png", pyplot)
     records = [(f"transistors, tt, 128 samples, 10.16 MHz ({arguments.label})", sine_codes(arguments.run), 100e6)]
     if arguments.model_codes:
-        records.append(("model, tt, 4096 samples, 9.89 MHz", np.loadtxt(arguments.model_codes), 100e6))
+        if not arguments.model_label.strip():
+            parser.error("the model's spectrum names its run: give --model-label")
+        records.append((f"model, tt, 4096 samples, 9.89 MHz ({arguments.model_label})", np.loadtxt(arguments.model_codes), 100e6))
     plot_spectra(records, out / "spectra.png", pyplot)
 
 

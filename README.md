@@ -20,7 +20,7 @@ Each input drives its own cascoded resistor string. Series resistors on the near
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 872864a (two cores, an empty HOME), where every bench simulates the extracted core (capacitance only) with the other blocks' schematics, at the corners named. The sine at the corners other than tt comes from `make sine` runs on the schematic core before it was drawn, and before the detector's input switches were widened. The model is not built, so no figure comes from it.
+The figures below come from the run of `.ci/run` on a clean clone of commit 872864a (two cores, an empty HOME), where every bench simulates the extracted core (capacitance only) with the other blocks' schematics, at the corners named. The sine at the corners other than tt comes from `make model-sine` runs on the extracted core. The model, logic bench, reset test and logic flow rows come from the runs named in their rows.
 
 | Row | Limit | Result | Corners |
 |---|---|---|---|
@@ -36,21 +36,23 @@ The figures below come from the run of `.ci/run` on a clean clone of commit 8728
 | refgen_startup_sense and refgen_startup_span, final error against VREF (project) | 3 mV at most | 0.93 to 1.68 mV and 0.64 to 1.32 mV | tt, ss_cold, ss_hot, ff_hot |
 | core_error, greatest systematic crossing error (project) | 0.25 LSB at most | 0.13 to 0.19 LSB | tt, ss_cold, ss_hot, ff_hot |
 | fold_slope at the detector inputs (project) | 0.8 V/V at least | 1.01 V/V at ff_hot to 2.22 V/V at ss_cold | tt, ss_cold, ss_hot, ff_hot |
-| sine_sndr, 10.16 MHz full-scale sine, 128 samples (project) | 33 dB at least | 37.44 dB at tt; 36.12 dB at ss_cold, 38.04 dB at ss_hot and 37.15 dB at ff_hot on the schematic | tt in CI, the others by `make sine` |
+| sine_sndr, 10.16 MHz full-scale sine, 128 samples (project) | 33 dB at least | 37.44 dB at tt; 37.68 dB at ss_cold, 37.08 dB at ss_hot and 37.51 dB at ff_hot (`make model-sine` at commit ce249f1) | tt in CI, the others by `make sine` |
 | overrange, ramp to twice full scale and back (project) | 0 samples | 0 at tt, ss_cold and ff_hot; 8 in-range samples late at ss_hot, unmet | tt, ss_cold, ss_hot, ff_hot |
 | trim_step (project) | 1.2 to 2.0 mV | 1.52 to 1.56 mV at tt, 1.44 to 1.49 at ss_cold, 1.75 to 1.86 at ss_hot, 1.81 to 1.87 at ff_hot | tt, ss_cold, ss_hot, ff_hot |
 | trim_range, in sigma of the budgeted 2 mV (project) | 4.5 at least each way | 5.25 to 7.10 | tt, ss_cold, ss_hot, ff_hot |
 | trim_order, static_cal_fault, converter_cal_fault (project) | 0 | 0 | tt, ss_cold, ss_hot, ff_hot |
 | capture_setup and capture_hold (project) | 1 ns at least | 3.06 to 4.04 ns and 5.41 to 5.62 ns | tt, ss_cold, ss_hot, ff_hot |
 | crossing_34 on the core alone (`signoff/core.toml`) | within 0.25 LSB | 0.0009 to 0.0013 LSB | tt, ss_hot, ff_hot |
-| sndr, sndr_45mhz, model_agreement | | not run, the model is not built | |
-| logic_bench, failures of the self-checking logic bench, RTL in Icarus | 0 | 0 in `signoff sim`, not yet in a CI run | tt alone, no corner bears on it |
-| logic_reset, unknown logic outputs after reset, RTL in Icarus | 0 | 0 in `signoff sim`, not yet in a CI run | tt alone, no corner bears on it |
-| logic slack and routing | | not run, the flow is not built | |
+| sndr, 9.89 MHz full-scale sine, 4096 samples, model | 33 dB at least | 36.54 dB at ss_hot to 37.36 dB at tt (model bench at commit ce249f1) | tt, ss_cold, ss_hot, ff_hot |
+| sndr_45mhz, 44.99 MHz, model (stretch) | 30 dB at least | 30.92 dB at ss_hot to 33.20 dB at tt (same runs) | tt, ss_cold, ss_hot, ff_hot |
+| model_agreement, model against transistor transition levels | 0.2 LSB at most | 0.003 LSB (same run) | tt |
+| logic_bench, failures of the self-checking logic bench, RTL in Icarus | 0 | 0 (`make logic-test` at commit a1a3bc3) | tt alone, no corner bears on it |
+| logic_reset, unknown logic outputs after reset, RTL in Icarus | 0 | 0 (`make logic-reset` at commit a1a3bc3) | tt alone, no corner bears on it |
+| logic_setup_slack, logic_hold_slack, logic_routing, routed logic at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns, 0 ns, 0 violations | +0.196 ns, +0.154 ns, 0 (logic_flow bench at commit a1a3bc3) | the kit's slow and fast Liberty corners |
 
-The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share (about 0.5 mW by the plan's budget) will come from the flow's power report. The reference needs at most 4.3 us after VDD and IBIAS are both up, so reset can be released 8 us after power-up. The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures, and `doc/design_review.rst` names the run that covers each review finding. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/kawfold.toml` in SIGNOFF OPEN.
+The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share comes from the flow's power report. The reference needs at most 4.3 us after VDD and IBIAS are both up, so reset can be released 8 us after power-up. The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures, and `doc/design_review.rst` names the run that covers each review finding. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/kawfold.toml` in SIGNOFF OPEN.
 
-The logic bench drives the RTL from a model of the detectors whose offsets are given in tenths of a trim step and whose first decision after a trim change is inverted, as a kickback would. It calibrates seven banks (offsets of both signs, codes 1 and 15 without a fault, a detector that never toggles, one on the far side at code 0, and both ends at once), checks every trim, cal and cal_done at each falling edge and cal_done within 44 cycles of the synchronised reset, and then converts ramps below, inside and above the range, single bubbles, random levels and a ramp whose decisions hold only around the falling edge. It also compares the RTL encoder with the Python encoder on 2190 vectors that the bench script writes (every thermometer code to twice full scale, single bubbles, coarse bits one segment off, the over-range bits and 512 random decisions), and resets in conversion before a last calibration. The reset test holds reset with unknown and then random inputs, releases it at three clock phases, and counts every output bit that is ever unknown after reset is asserted. The late-freeze fault, applied to a copy, gives 1305 failures in `signoff sim` of the logic bench.
+The logic bench drives the RTL from a model of the detectors through seven calibrations (offsets of both signs, both ends of the trim range, a detector that never toggles and one on the far side at code 0), ramps below, inside and above the range, and a reset during conversion, and compares the RTL encoder with the model's encoder on 2190 vectors. The reset test counts every output bit that is unknown after reset. The logic flow routes the logic with the kit's stock OpenROAD flow and times it at one Liberty corner at a time, and its power report gives 1.91 mW at 100 MHz for the activity of a full-scale sine near 10 MHz, so the converter draws 7.06 mW in all, over the plan's 6 mW. The datasheet, `doc/datasheet.rst`, gives the pins, timing, calibration procedure, over-range behaviour and every result with its source.
 
 Every ngspice run has one thread. That run of `.ci/run` took 4401 s of wall time pinned to two cores, and its processes used 140 CPU-minutes (user and system time, measured around it by the shell, while other runs used other cores of the machine). Its decks' own clocks summed to 62.1 minutes for the static bench, 47.2 for the converter, 8.9 for the sine, 7.8 for the trim bench and 4.2 for folder_ac. A second clean-clone run, of commit bac722f, which changes only how `.ci/run` prints its CPU time, gave the same figures and printed 4094 s and 126.4 CPU-minutes.
 
@@ -79,11 +81,11 @@ The tests run the measurement code's own tests and then `signoff run` on every c
 
     make test
 
-`make static`, `make sine`, `make folder_ac`, `make refgen_loop` and `make refgen_startup` run one bench at one corner (`CORNER=ss_hot`, for example). `make layout` draws the core into `build/gds/core.gds`, and `make layout-picture` draws its picture. `make crossings` runs the block benches at the corners where the specification's ranges cross, outside CI. `make logic-test` runs the logic bench and `make logic-reset` the reset test, both in Icarus, and each fails on a count other than zero. `make model` runs the model bench at one corner. `make model-sine` runs the sine bench and the model bench at each corner of `MODEL_SINE_CORNERS` (tt unless given) and writes the model's SNDR for the sine's own record against the transistors' into `doc/model_sine.rst`.
+`make static`, `make sine`, `make folder_ac`, `make refgen_loop` and `make refgen_startup` run one bench at one corner (`CORNER=ss_hot`, for example). `make layout` draws the core into `build/gds/core.gds`, and `make layout-picture` draws its picture. `make crossings` runs the block benches at the corners where the specification's ranges cross, outside CI. `make logic-flow` runs the logic's OpenROAD flow bench. `make figures` draws the datasheet's curves from a run folder (`RUN`, named by `RUN_LABEL`). `make logic-test` runs the logic bench and `make logic-reset` the reset test, both in Icarus, and each fails on a count other than zero. `make model` runs the model bench at one corner. `make model-sine` runs the sine bench and the model bench at each corner of `MODEL_SINE_CORNERS` (tt unless given) and writes the model's SNDR for the sine's own record against the transistors' into `doc/model_sine.rst`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification from the project's own benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Besides it, the benches need ngspice 45 with its d_cosim code model, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Magic and Netgen (which `signoff` runs for the drawn core), and Python with NumPy, SciPy, pytest and klayout (`.ci/run` installs the last three from PyPI).
+The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification from the project's own benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Besides it, the benches need ngspice 45 with its d_cosim code model, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Magic and Netgen (which `signoff` runs for the drawn core), Yosys and OpenROAD with its flow scripts in `$FLOW_HOME` (for the logic flow bench), and Python with NumPy, SciPy, pytest and klayout (`.ci/run` installs the last three from PyPI). `make figures` also needs Matplotlib from PyPI, which CI does not use.
 
 ## Layout of the project
 
@@ -92,8 +94,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | cells/ | one SPICE subcircuit per block; `fine.sp` is the bank of sixteen detectors with their trim wiring, `kawfold.sp` the analog top |
 | benches/ | ngspice decks, the static and trim benches' scripts, the logic's co-simulation bridges, the scripts that run the logic's Icarus benches and the crossing corners |
 | rtl/, tb/ | SystemVerilog logic, its self-checking bench and its reset test |
-| kawfold/ | Python measurement code |
+| kawfold/ | Python model of the converter, the encoder it shares with the logic bench, and the measurement code |
 | layout/ | the klayout.db script that draws the core, and its picture |
+| flow/ | the logic's configuration and SDC for the stock OpenROAD flow |
 | signoff/ | the sign-off configurations of the converter and the drawn core, the copied limits file and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | the datasheet with its curves, the model against the transistor sine, design review, design notes and the layout picture |
