@@ -1,8 +1,14 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kawfold.logic import read_figure  # noqa: E402
+from kawfold.measure import MeasurementError  # noqa: E402
+
 RTL = ["rtl/kawfold_logic.sv", "rtl/calibration.sv", "rtl/encoder.sv"]
 
 
@@ -20,3 +26,15 @@ def simulate(folder, testbench, plusargs=()):
     if result.returncode:
         sys.exit(f"vvp exited with status {result.returncode}")
     return log
+
+
+def bench(name, testbench, figure, prepare=None):
+    """Runs one Icarus bench in the run folder (or the folder given on the command line) and checks that its log
+    holds its figure once; prepare may write inputs into the folder and return the bench's plusargs."""
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log = simulate(folder, testbench, prepare(folder) if prepare else ())
+    try:
+        read_figure(log, figure)
+    except MeasurementError as error:
+        sys.exit(f"{name}: {error}")
