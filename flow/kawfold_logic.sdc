@@ -12,8 +12,8 @@ set system_outputs [get_ports {code[*] valid cal_done cal_fault}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [concat $converter_inputs [get_ports rst_n]]
 
 # converter inputs, captured on the falling edge
-# settled 3.06 ns before the falling edge at ss_cold and held 5.41 ns after it at ff_hot (converter bench, extracted core, CI run of 872864a), so -max 5 - 3.06 and -min 5.41 - 5 from the rising edge
-set_input_delay -clock clk -max 1.94 $converter_inputs
+# settled 3.037 ns before the falling edge at ss_cold and held 5.413 ns after it at ff_hot (converter bench, extracted core, CI run of 5a87692), so -max 5 - 3.03 and -min 5.41 - 5 from the rising edge, each rounded towards the harder case
+set_input_delay -clock clk -max 1.97 $converter_inputs
 set_input_delay -clock clk -min 0.41 $converter_inputs
 
 # the reset is released at any time and reaches only the synchroniser, whose second stage absorbs a release
