@@ -91,7 +91,7 @@ The input is sampled on each rising edge of CLK. The detectors decide on that ed
    * - latency, sample edge to code
      - 3 cycles
    * - decisions settled before the capturing falling edge of CLKD
-     - 3.06 ns or more over the corners
+     - 3.04 ns or more over the corners
    * - decisions held after the capturing falling edge of CLKD
      - 5.41 ns or more over the corners
    * - calibration, reset release to CAL_DONE
@@ -121,14 +121,11 @@ Two over-range comparators cross two LSB beyond either end of the range (transit
 Results
 -------
 
-The figures below come from four sources, named in the last column of each table:
+The figures below come from three sources, named in the last column of each table:
 
-* CI bac722f: the run of ``.ci/run`` on a clean clone of commit bac722f, pinned to two cores. Every transistor bench simulates the extracted core (capacitance only) with the schematics of the other blocks. The analog blocks, the benches that produce these rows and the logic's behaviour are the same in the current design, whose logic change moved only the register of the encoder's position to the falling edge and simplified the trim enables. The converter bench at tt with the current logic gave the same codes, calibration time, power and capture margins.
-* model-sine ce249f1: ``make model-sine`` at commit ce249f1, with ``MODEL_SINE_CORNERS`` set to every corner, which ran the transistor sine bench and the model bench at each corner (``doc/model_sine.rst``).
-* model ce249f1: the model bench at commit ce249f1, one ``signoff sim`` at each corner. The model takes its parameters from block simulations of the extracted core, the detector and the clock buffer at the same corner.
-* flow a1a3bc3: the logic_flow bench at commit a1a3bc3, which routes the logic with the kit's stock OpenROAD flow and times it with one Liberty corner loaded at a time, with parasitics from the flow's extraction and a 5 % derate.
-
-The logic bench and the reset test run the RTL in Icarus. Their figures come from ``make logic-test logic-reset`` at commit a1a3bc3.
+* CI 5a87692: the run of ``.ci/run`` on a clean clone of commit 5a87692, pinned to two cores with an empty HOME. Every transistor bench simulates the extracted core (capacitance only) with the schematics of the other blocks. The model bench takes its parameters from its own block simulations of the extracted core, the detector and the clock buffer at each corner. The logic bench and the reset test run the RTL in Icarus, and the logic flow bench routes the logic with the kit's stock OpenROAD flow and times it with one Liberty corner loaded at a time, with parasitics from the flow's extraction and a 5 % derate.
+* model-sine ce249f1: ``make model-sine`` at commit ce249f1, with ``MODEL_SINE_CORNERS`` set to every corner, which ran the transistor sine bench and the model bench at each corner (``doc/model_sine.rst``). The analog blocks and the model are the same at commit 5a87692.
+* flow cfaeefe: the logic flow bench at commit cfaeefe, whose SDC takes its input delay from the capture margins of CI 5a87692. CI 5a87692 ran the same logic with an SDC whose input delay was 0.03 ns shorter, from an earlier run's margins, and gave +0.196 ns of setup slack, +0.154 ns of hold slack and 1.91 mW.
 
 .. list-table:: Conversion and linearity
    :header-rows: 1
@@ -142,47 +139,47 @@ The logic bench and the reset test run the RTL in Icarus. Their figures come fro
      - 0
      - 0
      - 128-sample ramp after calibration, every corner
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
    * - missing codes
      - 0
      - 0
      - same ramp, every corner
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
    * - DNL
      - within 0.5 LSB
      - -0.22 to +0.24 LSB
      - DC zero crossings plus trimmed residuals, 8 mismatch samples at every corner
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
    * - residual offset after calibration
      - within 3 mV
      - -0.90 to +1.15 mV
      - at the detector input, 8 mismatch samples at every corner
-     - CI bac722f, schematic detectors
+     - CI 5a87692, schematic detectors
    * - offset before calibration (printed only)
      - none
      - -5.0 to +3.75 mV
      - same samples
-     - CI bac722f, schematic detectors
+     - CI 5a87692, schematic detectors
    * - systematic crossing error, no mismatch (project)
      - 0.25 LSB at most
      - 0.13 to 0.19 LSB
      - strings and core, every corner
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
    * - SNDR, 9.89 MHz, 4096 samples
      - 33 dB at least
      - 36.54 dB at ss_hot to 37.36 dB at tt
      - full scale, every corner, with mismatch, noise and jitter drawn by fixed seeds
-     - model ce249f1
+     - CI 5a87692, model
    * - SNDR, 44.99 MHz, 4096 samples (stretch)
      - 30 dB at least
      - 30.92 dB at ss_hot to 33.20 dB at tt
      - as above
-     - model ce249f1
+     - CI 5a87692, model
    * - SNDR, 10.16 MHz, 128 samples (project)
      - 33 dB at least
      - 37.44 dB at tt, 37.68 at ss_cold, 37.08 at ss_hot, 37.51 at ff_hot
      - whole converter on transistors, no mismatch
-     - CI bac722f at tt, model-sine ce249f1 at the others, extracted
+     - CI 5a87692 at tt, model-sine ce249f1 at the others, extracted
    * - model against the transistor sine above
      - within 1.5 dB
      - -0.35 to +0.02 dB
@@ -192,12 +189,12 @@ The logic bench and the reset test run the RTL in Icarus. Their figures come fro
      - 0.2 LSB at most
      - 0.003 LSB
      - tt, the same sample's fitted stages and residuals
-     - model ce249f1, extracted
+     - CI 5a87692, model
    * - over-range ramp, samples not 0 below or 63 above the range (project)
      - 0
      - 0 at tt, ss_cold and ff_hot, 8 at ss_hot (unmet)
      - ramp to twice full scale and back at 4 LSB a sample
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
 
 .. list-table:: Front end, detectors and calibration
    :header-rows: 1
@@ -211,52 +208,52 @@ The logic bench and the reset test run the RTL in Icarus. Their figures come fro
      - 200 MHz at least
      - 95.6 to 106.8 MHz at ss_cold, 91.5 to 108.8 MHz at ss_hot (unmet)
      - input at transitions 2, 34, 35, 36, 37 and 62, detectors as load
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
    * - least fold slope at a crossing (project)
      - 0.8 V/V at least
      - 1.01 V/V at ff_hot to 2.22 V/V at ss_cold
      - every corner
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
    * - reference loop phase margin
      - 60 degrees at least
      - 77.7 to 79.1 degrees
      - every corner
-     - CI bac722f, schematic
+     - CI 5a87692, schematic
    * - reference start-up time (project)
      - 8 us at most
      - 2.33 to 4.27 us
      - from 0 V, fast and slow supply ramps and IBIAS 5 us late, every corner
-     - CI bac722f, schematic
+     - CI 5a87692, schematic
    * - trim step (project)
      - 1.2 to 2.0 mV
-     - 1.44 to 1.87 mV
+     - 1.43 to 1.89 mV
      - every corner
-     - CI bac722f, schematic
+     - CI 5a87692, schematic
    * - trim range (project)
      - 4.5 sigma at least each way
-     - 5.25 to 7.10 sigma
+     - 5.28 to 7.08 sigma
      - every corner, sigma of 2 mV
-     - CI bac722f, schematic
+     - CI 5a87692, schematic
    * - calibration time
      - 800 ns at most
      - 260.6 to 260.7 ns
      - reset release to CAL_DONE, every corner
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
    * - CAL_FAULT after calibration (project)
      - 0
      - 0
      - whole converter and 8 mismatch samples of the detector bank, every corner
-     - CI bac722f
+     - CI 5a87692
    * - detector noise (.noise estimate)
      - none; 0.5 mV rms budgeted
      - 0.32 to 0.41 mV rms
      - preamplifier alone at its input; the latch's share is not estimated
-     - model ce249f1
+     - CI 5a87692, model
    * - clock jitter (.noise estimate)
      - none; 2 ps rms budgeted
      - 0.92 ps at ff_hot to 4.89 ps at ss_hot
      - clock buffer at its threshold, over its slew
-     - model ce249f1
+     - CI 5a87692, model
 
 .. list-table:: Logic, timing and power
    :header-rows: 1
@@ -268,73 +265,73 @@ The logic bench and the reset test run the RTL in Icarus. Their figures come fro
      - Source
    * - decisions settled before the capturing falling CLKD edge (project)
      - 1 ns at least
-     - 3.06 to 4.04 ns
+     - 3.04 to 4.02 ns
      - every corner
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
    * - decisions held after that edge (project)
      - 1 ns at least
      - 5.41 to 5.62 ns
      - every corner
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
    * - logic bench failures
      - 0
      - 0
      - RTL in Icarus
-     - make logic-test, a1a3bc3
+     - CI 5a87692, RTL
    * - unknown logic outputs after reset
      - 0
      - 0
      - RTL in Icarus
-     - make logic-reset, a1a3bc3
+     - CI 5a87692, RTL
    * - setup slack of the routed logic
      - 0 ns at least
-     - +0.196 ns at ss_n40C_1v60, +2.16 ns at ff_n40C_1v95
+     - +0.164 ns at ss_n40C_1v60, +2.15 ns at ff_n40C_1v95
      - 100 MHz, 5 % derate
-     - flow a1a3bc3
+     - flow cfaeefe
    * - hold slack of the routed logic
      - 0 ns at least
-     - +0.203 ns at ss_n40C_1v60, +0.154 ns at ff_n40C_1v95
+     - +0.141 ns at ss_n40C_1v60, +0.119 ns at ff_n40C_1v95
      - 100 MHz, 5 % derate
-     - flow a1a3bc3
+     - flow cfaeefe
    * - routing violations
      - 0
      - 0
      - after detailed routing
-     - flow a1a3bc3
+     - flow cfaeefe
    * - power of the analog macro
      - 6 mW at most
      - 5.15 mW
      - 100 MS/s, tt, VDD with VREF and IBIAS
-     - CI bac722f, extracted
+     - CI 5a87692, extracted
    * - power of the logic
      - none
-     - 1.91 mW
+     - 1.95 mW
      - 100 MHz, tt library, inputs of a full-scale sine near 10 MHz
-     - flow a1a3bc3
+     - flow cfaeefe
    * - total power
      - none
-     - 7.06 mW
+     - 7.10 mW
      - sum of the two rows above
-     - CI bac722f and flow a1a3bc3
+     - CI 5a87692 and flow cfaeefe
 
-The specification's power row counts the transistors, and is met. With the logic the converter draws 7.06 mW, over the 6 mW that the plan budgeted for both, because the logic's clock tree and its idle calibration registers draw about 1.4 mW more than planned. Two rows are not met. The folder and ring bandwidth is about half of the 200 MHz required, and at ss_hot eight in-range samples of the fast over-range ramp read up to two codes high. Both are set by the front end's delay, and both stand in ``signoff/pending`` with their best figures and the attempts made.
+The specification's power row counts the transistors, and is met. With the logic the converter draws 7.10 mW, over the 6 mW that the plan budgeted for both, because the logic's clock tree and its idle calibration registers draw about 1.4 mW more than planned. Two rows are not met. The folder and ring bandwidth is about half of the 200 MHz required, and at ss_hot eight in-range samples of the fast over-range ramp read up to two codes high. Both are set by the front end's delay, and both stand in ``signoff/pending`` with their best figures and the attempts made.
 
-The flow's slow corner is the kit's ss_n40C_1v60 library, the slowest at or below the specification's 1.71 V, because at 1.60 V the kit's cells are slower at -40 C than at 100 C. The logic's input delays come from the capture margins above: the decisions settle 1.94 ns after the rising edge at the slow corner and change no earlier than 0.41 ns after the next one at the fast corner. Its outputs are given 2 ns of output delay against the rising edge.
+The flow's slow corner is the kit's ss_n40C_1v60 library, the slowest at or below the specification's 1.71 V, because at 1.60 V the kit's cells are slower at -40 C than at 100 C. The logic's input delays come from the capture margins above: the decisions settle 1.97 ns after the rising edge at the slow corner and change no earlier than 0.41 ns after the next one at the fast corner. Its outputs are given 2 ns of output delay against the rising edge.
 
 Curves
 ------
 
 .. figure:: codes.png
 
-   Codes of the 128-sample ramp and their error against the ideal code, whole converter on transistors with the extracted core at tt. From CI bac722f.
+   Codes of the 128-sample ramp and their error against the ideal code, whole converter on transistors with the extracted core at tt. From CI 5a87692.
 
 .. figure:: dnl.png
 
-   DNL by code of the eight mismatch samples at each corner, from the extracted core's DC zero crossings and the trimmed detectors' residuals (static bench). From CI bac722f.
+   DNL by code of the eight mismatch samples at each corner, from the extracted core's DC zero crossings and the trimmed detectors' residuals (static bench). From CI 5a87692.
 
 .. figure:: spectra.png
 
-   Spectra of a full-scale sine on transistors (128 samples) and in the model (4096 samples), both at tt. The transistor spectrum is from CI bac722f, the model's from the model bench at tt at commit 6bac5f2, with its mismatch, noise and jitter drawn by fixed seeds.
+   Spectra of a full-scale sine on transistors (128 samples) and in the model (4096 samples), both at tt. Both are from CI 5a87692, the model's with its mismatch, noise and jitter drawn by fixed seeds.
 
 .. figure:: core_layout.png
 

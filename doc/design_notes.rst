@@ -192,7 +192,7 @@ Half-cycle paths at the slow corner
    The first routed logic missed setup by 0.49 ns at ss_n40C_1v60 on two half-cycle paths: from FINE through the sixteen-input AND of the search's last step to the enables of all 64 trim registers, and from the encoder's falling-edge sample through the edge search to the position register on the rising edge. No flow setting recovered more than 0.1 ns. The trim enables now test ``step != 15`` in place of the last step, which moves no trim that the old enables did not move, and the position is registered on the falling edge, a whole cycle after the sample, so the shallow coarse correction takes the half cycle and the latency stays three cycles. The logic bench and reset test gave the same counts, and the flow bench gave +0.196 ns of setup slack at the slow corner.
 
 Logic power over its budget
-   The flow bench's power report gives 1.91 mW for the logic at 100 MHz with the tt library, at the activity of a full-scale sine near 10 MHz, against the 0.5 mW that the plan budgets. About 0.6 mW is the clock tree, and most of the sequential power is the clock pins of the calibration's registers, which hold still once CAL_DONE is set. Gating their clock after calibration is the obvious cut and was not made.
+   The flow bench's power report gives 1.91 to 1.95 mW for the logic at 100 MHz with the tt library, at the activity of a full-scale sine near 10 MHz, against the 0.5 mW that the plan budgets. About 0.6 mW is the clock tree, and most of the sequential power is the clock pins of the calibration's registers, which hold still once CAL_DONE is set. Gating their clock after calibration is the obvious cut and was not made.
 
 A cold slow corner
    At 1.60 V the kit's cells are slower at -40 C than at 100 C. One routed logic gave a worst setup slack of 0.11 ns with the ss_100C_1v60 library and -0.57 ns with ss_n40C_1v60, so the flow repairs and the logic_flow bench times at ss_n40C_1v60, the slowest library at or below the specification's 1.71 V.

@@ -20,7 +20,7 @@ Each input drives its own cascoded resistor string. Series resistors on the near
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 872864a (two cores, an empty HOME), where every bench simulates the extracted core (capacitance only) with the other blocks' schematics, at the corners named. The sine at the corners other than tt comes from `make model-sine` runs on the extracted core. The model, logic bench, reset test and logic flow rows come from the runs named in their rows.
+The figures below come from the run of `.ci/run` on a clean clone of commit 5a87692 (two cores, an empty HOME), where every transistor bench simulates the extracted core (capacitance only) with the other blocks' schematics, at the corners named. The sine at the corners other than tt comes from `make model-sine` runs on the extracted core at commit ce249f1, whose analog blocks and model are the same. `doc/datasheet.rst` gives the same results with the pins, timing, calibration procedure and over-range behaviour.
 
 | Row | Limit | Result | Corners |
 |---|---|---|---|
@@ -38,23 +38,23 @@ The figures below come from the run of `.ci/run` on a clean clone of commit 8728
 | fold_slope at the detector inputs (project) | 0.8 V/V at least | 1.01 V/V at ff_hot to 2.22 V/V at ss_cold | tt, ss_cold, ss_hot, ff_hot |
 | sine_sndr, 10.16 MHz full-scale sine, 128 samples (project) | 33 dB at least | 37.44 dB at tt; 37.68 dB at ss_cold, 37.08 dB at ss_hot and 37.51 dB at ff_hot (`make model-sine` at commit ce249f1) | tt in CI, the others by `make sine` |
 | overrange, ramp to twice full scale and back (project) | 0 samples | 0 at tt, ss_cold and ff_hot; 8 in-range samples late at ss_hot, unmet | tt, ss_cold, ss_hot, ff_hot |
-| trim_step (project) | 1.2 to 2.0 mV | 1.52 to 1.56 mV at tt, 1.44 to 1.49 at ss_cold, 1.75 to 1.86 at ss_hot, 1.81 to 1.87 at ff_hot | tt, ss_cold, ss_hot, ff_hot |
-| trim_range, in sigma of the budgeted 2 mV (project) | 4.5 at least each way | 5.25 to 7.10 | tt, ss_cold, ss_hot, ff_hot |
+| trim_step (project) | 1.2 to 2.0 mV | 1.43 mV at ss_cold to 1.89 mV at ff_hot | tt, ss_cold, ss_hot, ff_hot |
+| trim_range, in sigma of the budgeted 2 mV (project) | 4.5 at least each way | 5.28 to 7.08 | tt, ss_cold, ss_hot, ff_hot |
 | trim_order, static_cal_fault, converter_cal_fault (project) | 0 | 0 | tt, ss_cold, ss_hot, ff_hot |
-| capture_setup and capture_hold (project) | 1 ns at least | 3.06 to 4.04 ns and 5.41 to 5.62 ns | tt, ss_cold, ss_hot, ff_hot |
+| capture_setup and capture_hold (project) | 1 ns at least | 3.04 to 4.02 ns and 5.41 to 5.62 ns | tt, ss_cold, ss_hot, ff_hot |
 | crossing_34 on the core alone (`signoff/core.toml`) | within 0.25 LSB | 0.0009 to 0.0013 LSB | tt, ss_hot, ff_hot |
-| sndr, 9.89 MHz full-scale sine, 4096 samples, model | 33 dB at least | 36.54 dB at ss_hot to 37.36 dB at tt (model bench at commit ce249f1) | tt, ss_cold, ss_hot, ff_hot |
-| sndr_45mhz, 44.99 MHz, model (stretch) | 30 dB at least | 30.92 dB at ss_hot to 33.20 dB at tt (same runs) | tt, ss_cold, ss_hot, ff_hot |
-| model_agreement, model against transistor transition levels | 0.2 LSB at most | 0.003 LSB (same run) | tt |
-| logic_bench, failures of the self-checking logic bench, RTL in Icarus | 0 | 0 (`make logic-test` at commit a1a3bc3) | tt alone, no corner bears on it |
-| logic_reset, unknown logic outputs after reset, RTL in Icarus | 0 | 0 (`make logic-reset` at commit a1a3bc3) | tt alone, no corner bears on it |
-| logic_setup_slack, logic_hold_slack, logic_routing, routed logic at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns, 0 ns, 0 violations | +0.196 ns, +0.154 ns, 0 (logic_flow bench at commit a1a3bc3) | the kit's slow and fast Liberty corners |
+| sndr, 9.89 MHz full-scale sine, 4096 samples, model | 33 dB at least | 36.54 dB at ss_hot to 37.36 dB at tt | tt, ss_cold, ss_hot, ff_hot |
+| sndr_45mhz, 44.99 MHz, model (stretch) | 30 dB at least | 30.92 dB at ss_hot to 33.20 dB at tt | tt, ss_cold, ss_hot, ff_hot |
+| model_agreement, model against transistor transition levels | 0.2 LSB at most | 0.003 LSB | tt |
+| logic_bench, failures of the self-checking logic bench, RTL in Icarus | 0 | 0 | tt alone, no corner bears on it |
+| logic_reset, unknown logic outputs after reset, RTL in Icarus | 0 | 0 | tt alone, no corner bears on it |
+| logic_setup_slack, logic_hold_slack, logic_routing, routed logic at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0 ns, 0 ns, 0 violations | +0.164 ns, +0.119 ns, 0 (the logic flow bench at commit cfaeefe, whose SDC takes the capture margins of this run; this run itself gave +0.196 ns, +0.154 ns and 0 with the margins of an earlier one) | the kit's slow and fast Liberty corners |
 
 The power row counts the transistors only. The logic runs in d_cosim and draws no current, so its share comes from the flow's power report. The reference needs at most 4.3 us after VDD and IBIAS are both up, so reset can be released 8 us after power-up. The rows that are not met yet, and the parts of the specification that are not built yet, are listed in `signoff/pending` with their reasons and best figures, and `doc/design_review.rst` names the run that covers each review finding. In that run `signoff/core.toml` ended in SIGNOFF PASS and `signoff/kawfold.toml` in SIGNOFF OPEN.
 
-The logic bench drives the RTL from a model of the detectors through seven calibrations (offsets of both signs, both ends of the trim range, a detector that never toggles and one on the far side at code 0), ramps below, inside and above the range, and a reset during conversion, and compares the RTL encoder with the model's encoder on 2190 vectors. The reset test counts every output bit that is unknown after reset. The logic flow routes the logic with the kit's stock OpenROAD flow and times it at one Liberty corner at a time, and its power report gives 1.91 mW at 100 MHz for the activity of a full-scale sine near 10 MHz, so the converter draws 7.06 mW in all, over the plan's 6 mW. The datasheet, `doc/datasheet.rst`, gives the pins, timing, calibration procedure, over-range behaviour and every result with its source.
+The logic bench drives the RTL from a model of the detectors through seven calibrations (offsets of both signs, both ends of the trim range, a detector that never toggles and one on the far side at code 0), ramps below, inside and above the range, and a reset during conversion, and compares the RTL encoder with the model's encoder on 2190 vectors. The reset test counts every output bit that is unknown after reset. The logic flow routes the logic with the kit's stock OpenROAD flow and times it at one Liberty corner at a time, and its power report gives 1.95 mW at 100 MHz for the activity of a full-scale sine near 10 MHz, so the converter draws 7.10 mW in all, over the 6 mW that the plan budgeted for the transistors and the logic together. The model's detector noise covers the preamplifier alone, which `signoff/pending` lists.
 
-Every ngspice run has one thread. That run of `.ci/run` took 4401 s of wall time pinned to two cores, and its processes used 140 CPU-minutes (user and system time, measured around it by the shell, while other runs used other cores of the machine). Its decks' own clocks summed to 62.1 minutes for the static bench, 47.2 for the converter, 8.9 for the sine, 7.8 for the trim bench and 4.2 for folder_ac. A second clean-clone run, of commit bac722f, which changes only how `.ci/run` prints its CPU time, gave the same figures and printed 4094 s and 126.4 CPU-minutes.
+Every ngspice run has one thread. That run of `.ci/run` took 5089 s of wall time pinned to two cores, and its processes used 163.0 CPU-minutes (user and system time, measured around it by the shell), against 180 for the whole of CI. Its decks' own clocks summed to 61.5 minutes for the static bench, 44.6 for the converter, 10.2 for the sine, 9.5 for the model bench, 9.2 for the trim bench, 4.2 for folder_ac and 1.0 for the core bench. The logic flow bench takes about 4.4 CPU-minutes, and its runs print no ngspice time. The planted faults took 531 s of wall time in all.
 
 ### Crossing runs
 
