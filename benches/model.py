@@ -165,7 +165,7 @@ def step_deck(header, netlist, vdd, codes=STEP_CODES, cycles=STEP_CYCLES, span=S
 
 
 def noise_deck(header, netlist, vdd):
-    """Detector noise at rest (preamplifier) and with the latch on at balance, each referred to its input."""
+    """Noise of the preamplifier with its latch in reset, and its gain, for a noise estimate at its input."""
     lines = ["* model bench: detector noise, .noise estimate", *platform(header, netlist),
              f'.include "{ROOT}/cells/cmref.sp"',
              "xcmref VDD VSS NB VCMD cmref",
